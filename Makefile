@@ -1,0 +1,50 @@
+PYTHON := .venv/bin/python
+BENCHES := sparam_hg sparam_lg noise_hg vce_hg power modes
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: all venv rtl typical test pytest signoff pending sizing clean
+
+all: typical
+
+venv: .venv/.installed
+
+.venv/.installed: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# mode controller for ngspice's d_cosim
+rtl: build/rtl/lna_ctrl.vvp
+
+build/rtl/lna_ctrl.vvp: rtl/lna_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# every bench once at the typical corner
+typical: venv rtl
+	@for bench in $(BENCHES); do \
+		signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+test: pytest signoff pending
+
+pytest: venv
+	$(PYTHON) -m pytest -q
+
+signoff: venv rtl
+	@for config in $(CONFIGS); do \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+sizing: venv
+	$(PYTHON) sizing/q1_sizing.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+lna modes under lna_ctrl: high gain, low gain and off after reset
+
+.include ../cells/coil.sp
+.include ../cells/lna.sp
+
+.param vdd=2.5 vdd_lv=1.2
+.param iref_current=0.5m
+.param tone_frequency=5.5g
+
+* -30 dBm available from 50 ohm
+.param tone_peak=20m
+
+xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
+
+* supplies and reference
+vsupply supply 0 {vdd}
+rroute supply route 0.2
+lroute route vdd 0.5n
+vlow vdd_lv 0 {vdd_lv}
+ireference 0 iref {iref_current}
+
+* rf source and load
+vtone tone 0 sin(0 {tone_peak} {tone_frequency})
+rsource tone rfin 50
+rload rfout 0 50
+
+* controller pins
+* high gain is written while reset is held, and each later write follows the
+* READY window of the mode before, to keep the three modes inside 0.8 us
+vclock clock_source 0 pulse(0 {vdd_lv} 2.5n 100p 100p 12.4n 25n)
+vreset reset_source 0 pwl(0 0 15n 0 15.1n {vdd_lv})
+venable enable_source 0 pwl(0 0 1n 0 1.1n {vdd_lv} 665n {vdd_lv} 665.1n 0)
+vgain gain_source 0 pwl(0 0 1n 0 1.1n {vdd_lv} 340n {vdd_lv} 340.1n 0)
+rclock clock_source clk 100
+rreset reset_source rst_n 100
+renable enable_source en 100
+rgain gain_source gain_sel 100
+
+* controller
+apins [clk rst_n en gain_sel] [clk_d rst_n_d en_d gain_sel_d] pin_input
+actrl [clk_d rst_n_d en_d gain_sel_d] [core_on_d byp_on_d ready_d] lna_ctrl_logic
+acontrols [core_on_d byp_on_d ready_d] [core_on byp_on ready] control_output
+
+.model pin_input adc_bridge(in_low={vdd_lv/2} in_high={vdd_lv/2} rise_delay=10p fall_delay=10p)
+.model control_output dac_bridge(out_low=0 out_high={vdd_lv} out_undef={vdd_lv/2} t_rise=100p t_fall=100p)
+
+* give the outputs a flip-flop's clock-to-output delay in place of the 1 ns default
+.model lna_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lna_ctrl.vvp"] delay=100p
+
+.control
+save v(tone) v(rfout) v(ready) v(core_on) v(byp_on) v(vdd_lv) v(xdut.xcore.xamp.tap)
+tran 4p 800n
+set wr_singlescale
+set wr_vecnames
+wrdata modes.txt v(tone) v(rfout) v(ready) v(core_on) v(byp_on) v(vdd_lv) v(xdut.xcore.xamp.tap)
+.endc
+
+.end

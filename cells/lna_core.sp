@@ -1,0 +1,11 @@
+* drawn core: amplifier, bias, bypass attenuator, supply decoupling
+.subckt lna_core rfin rfout base_in base emit tank iref core_on byp_on vdd vdd_lv vss
+xamp rfin rfout base_in base emit tank vcas core_on vdd vdd_lv vss lna_amp
+xbias base_in vcas iref core_on vdd vdd_lv vss lna_bias
+xatten rfin rfout byp_on vdd_lv vss lna_atten
+
+* vdd decoupling at the supply end of lt
+* 10 pF keeps the tank's ac ground with up to 0.5 nH of supply route
+xdec_vdd vdd vss cap_cmim w=82u l=82u
+xdec_lv vdd_lv vss cap_cmim w=26u l=26u
+.ends lna_core

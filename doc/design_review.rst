@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, by hand calculation from the
+kit's model cards, and each fault found is listed below with the case that shows it. A second reading
+of the plan and the specification added the cases R1 to R4. The last column names the run or test that
+covers the case in the project as it stands, or the part that will cover it once built.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - High gain at -22 dBm and 5.5 GHz with a bare 0.15 pF input: the junction swing reaches 3 to 4 Vt and
+       input P1dB falls near -31 dBm. More collector current does not help.
+     - serious
+     - Cbe across base and emitter, chosen by the sizing bench from measured NF and compression. The 32-emitter
+       Q1 with the Miller capacitance of its cascode already holds about 0.5 pF, so P1dB stays near -10 dBm at
+       every Cbe swept and Cbe is set by the noise match instead (0.15 pF).
+     - ``make sizing`` (doc/sizing.rst); vce_hg prints the compression at -22 dBm at every corner; row p1db_hg
+       once the model is built
+   * - 2
+     - Low gain and off: the off core's input branch is a lossy series resonance on RFIN, so S11 in low gain
+       reaches -7 dB and S21 drops 3 to 14 dB.
+     - serious
+     - Series switch S_in between RFIN and Cin, open in low gain and off, channel at 0 V.
+     - rows s11_lg and s21_lg at every corner; the low-gain window of modes
+   * - 3
+     - Match over corners at an input Q of 1.5: Re(Zin) moves from 42 to 65 ohm with temperature, and S11
+       reaches -7.8 dB.
+     - serious
+     - Low input Q through Cbe and the Q1 size, with Re(Zin) tracked over temperature in the budget.
+     - rows s11_hg and s11_lg at every corner
+   * - 4
+     - Low-gain P1dB on the model: with a cubic term in the amplifier block only, the low-gain sweep never
+       reaches 1 dB of compression.
+     - serious
+     - The low-gain block of the model carries its own cubic term from a two-tone run of the whole LNA. The
+       P1dB code is tested on a known cubic (P1dB = IIP3 - 9.6 dB).
+     - tests/test_tone.py; row p1db_lg once the model is built (pending)
+   * - 5
+     - A low-gain model fitted on the attenuator alone misses the off core and open switches (1.1 to 1.9 dB).
+     - serious
+     - Both model blocks are fitted on the whole LNA in their range.
+     - row model_s21 once the model is built (pending)
+   * - 6
+     - Lb loss at Q = 12 and Rb of 3 kohm at the Q1 base cost 1.3 to 1.6 dB of NF.
+     - minor
+     - Rb of 6 kohm joins at the Cin side of Lb, and the NF budget is taken from simulation.
+     - rows nf_hg and nf_hg_mismatch; the sizing record
+   * - 7
+     - ngspice evaluates resistor noise at the circuit temperature, so a 50 ohm source reads 358 K at 85 C and
+       233 K at -40 C, about 0.5 dB near 3 dB.
+     - minor
+     - The noise bench uses a noiseless source resistor and the NF code adds the source's noise at 290 K, so the
+       reference holds at every corner temperature. The dtemp route was tried and works only with the corner
+       temperature written into the deck, which a sign-off deck does not carry.
+     - tests/test_pad.py: a 6 dB pad at 85 C through real ngspice .noise runs, by both routes, gives
+       F = 1 + (L - 1) T / 290
+   * - 8
+     - VGS of M2 near 1.2 V with body effect puts Vcas at 2.0 to 2.4 V and into VDD at ss_cold.
+     - minor
+     - Vcas from an HBT diode under an hv NMOS diode scaled from M2, so VCE of Q1 stays near one VBE.
+     - rows vce_dc and vce_peak; the ss_cold runs of sparam_hg and noise_hg
+   * - 9
+     - EN and GAIN_SEL resolved on different clocks raise CORE_ON for 25 ns on a write from off to low gain.
+     - minor
+     - Both pins sampled as one word, a mode accepted after two equal samples and read again before the new
+       control rises.
+     - modes bench runs each transition once; the self-checking logic bench (pending) holds the one-write cases
+   * - 10
+     - The tap floats while S_hg is open and dumps charge into the mixer on the first entry to high gain.
+     - minor
+     - rppd bleeds of 10 to 20 kohm on every node that an open switch isolates.
+     - modes prints the tap voltage just before CORE_ON first rises
+   * - 11
+     - READY never rises in low gain when it counts from CORE_ON only.
+     - minor
+     - READY falls on every change and rises a fixed count after CORE_ON or BYP_ON.
+     - modes prints READY in each window; logic bench (pending)
+   * - 12
+     - The Le model's series loss lifts the Q1 emitter above the replica's and lowers I_C by about 12%.
+     - minor
+     - The replica emitter carries 8 x R_dc(Le). Base current of Q1 is drawn from the replica node and is
+       carried in the S21 budget.
+     - power prints I_C; row s21_hg at the wcs corners
+   * - 13
+     - Planted faults rerun their rows at five corners and cost about 30 CPU minutes, not 15.
+     - minor
+     - Faults are aimed at short benches. The band-wide linearity sweeps are a make target.
+     - CI wall time in the README
+   * - 14
+     - A larger I_C or a class-AB bias were offered as P1dB levers and do not work.
+     - minor
+     - Both dropped.
+     - the sizing record
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - After extraction a single row is run, so most RF limits are never held on the drawn core. Wiring at the
+       drain moves the tank: 0.1 pF more at the tank node lowers S21 at 5.85 GHz by 1.6 dB at tt (scratch run
+       of sparam_hg, schematic, 14.8 to 13.2 dB), more than the ss_hot margin.
+     - serious
+     - The analog configuration must place the extracted lna_core in lna with its coils and run sparam_hg,
+       sparam_lg, noise_hg, vce_hg and power on it, against every transistor limit at its corners.
+     - not built yet: the layout, its configuration and these rows are in signoff/pending
+   * - R2
+     - The tank returns to a VDD with no decoupling, and the benches give VDD no impedance. With 0.5 nH of
+       supply route and no decoupling, S21 at tt falls from 15.5 to 13.2 dB at 5.5 GHz and from 14.8 to
+       11.2 dB at 5.85 GHz (scratch run of sparam_hg, schematic).
+     - serious
+     - 10 pF of MIM from VDD to VSS in lna_core at the supply end of Lt. The port table allows 0.5 nH of supply
+       inductance, and every bench feeds VDD through 0.5 nH and 0.2 ohm.
+     - every row of sparam_hg, sparam_lg, noise_hg, vce_hg, power and modes
+   * - R3
+     - The Verilog-A model has no noise, so .noise on the delivered model reads far below the transistor NF.
+     - serious
+     - Both model blocks must carry noise sources fitted from .noise runs of the whole LNA in each range at the
+       same corner, with a low-gain noise bench beside noise_hg, and the model bench prints the model's NF
+       beside the transistors'.
+     - not built yet: the model is in signoff/pending with this rule
+   * - R4
+     - READY stays high for the old mode after a pin changes, for the synchroniser and the two equal samples.
+     - minor
+     - The port table gives the largest number of clocks from a pin change to READY falling; READY is ignored
+       for that long after a write.
+     - the bound is stated in the README's port table; its check belongs to the logic bench, not built yet
+       (pending)

@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    """A measurement that cannot be made from the data it was given."""

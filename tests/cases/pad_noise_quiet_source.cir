@@ -1,0 +1,21 @@
+6 dB pi pad at 85 C, noise from a noiseless 50 ohm source
+.include pad.sp
+.options sparse
+.temp 85
+
+* the source adds no noise here, its 290 K share is added by the noise code
+vsrc src 0 dc 0 ac 1
+rsource src in 50 noisy=0
+xpad in out pad loss_db=6
+
+* noiseless load, because the noise factor leaves out the termination
+rload out 0 50 noisy=0
+
+.noise v(out) vsrc lin 15 5.15g 5.85g
+
+.control
+run
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

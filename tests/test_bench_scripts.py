@@ -1,0 +1,101 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TONE_HZ = 5.5e9
+
+
+def run_script(name, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / name)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(stdout):
+    return {name: float(value) for name, value in (line.split(" = ") for line in stdout.splitlines())}
+
+
+def write_tone(path, source_peak, output_peak):
+    time = np.linspace(0, 6e-9, 3001)
+    tone = source_peak * np.sin(2 * np.pi * TONE_HZ * time)
+    output = output_peak * np.sin(2 * np.pi * TONE_HZ * time + 0.7)
+    np.savetxt(path, np.column_stack([time, tone, output]), header="time v(tone) v(rfout)", comments="")
+
+
+def test_vce_compression(tmp_path):
+    write_tone(tmp_path / "small.txt", 0.006325, 0.0632)
+    write_tone(tmp_path / "large.txt", 0.05024, 0.05024 * 0.0632 / 0.006325 * 0.9)
+    result = run_script("vce_hg.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["gain_small_db"] == pytest.approx(20 * np.log10(2 * 0.0632 / 0.006325), abs=0.01)
+    assert values["compression_22dbm_db"] == pytest.approx(20 * np.log10(1 / 0.9), abs=0.01)
+
+
+def test_vce_expansion_reads_negative(tmp_path):
+    write_tone(tmp_path / "small.txt", 0.006325, 0.0632)
+    write_tone(tmp_path / "large.txt", 0.05024, 0.05024 * 0.0632 / 0.006325 * 1.1)
+    values = figures(run_script("vce_hg.py", tmp_path).stdout)
+    assert values["compression_22dbm_db"] == pytest.approx(20 * np.log10(1 / 1.1), abs=0.01)
+
+
+def test_vce_missing_run(tmp_path):
+    write_tone(tmp_path / "small.txt", 0.006325, 0.0632)
+    result = run_script("vce_hg.py", tmp_path)
+    assert result.returncode != 0
+    assert "large.txt" in result.stderr
+    assert result.stdout == ""
+
+
+def step(time, edges):
+    """0 or 1 from a list of (time, level) changes."""
+    level = np.zeros_like(time)
+    for when, value in edges:
+        level[time >= when] = value
+    return level
+
+
+def write_modes(path, gains_db):
+    time = np.arange(0, 800e-9, 10e-12)
+    core_on = 1.2 * step(time, [(130e-9, 1), (430e-9, 0)])
+    byp_on = 1.2 * step(time, [(455e-9, 1), (750e-9, 0)])
+    ready = 1.2 * step(time, [(330e-9, 1), (430e-9, 0), (655e-9, 1), (750e-9, 0)])
+    tone = 0.02 * np.sin(2 * np.pi * TONE_HZ * time)
+    factor = np.full_like(time, 10 ** (gains_db["off"] / 20) / 2)
+    factor[(time >= 130e-9) & (time < 430e-9)] = 10 ** (gains_db["hg"] / 20) / 2
+    factor[(time >= 455e-9) & (time < 750e-9)] = 10 ** (gains_db["lg"] / 20) / 2
+    table = np.column_stack([time, tone, factor * tone, ready, core_on, byp_on, np.full_like(time, 1.2),
+                             np.full_like(time, 1e-6)])
+    names = "time v(tone) v(rfout) v(ready) v(core_on) v(byp_on) v(vdd_lv) v(xdut.xcore.xamp.tap)"
+    np.savetxt(path, table, header=names, comments="")
+
+
+def test_modes_windows(tmp_path):
+    write_modes(tmp_path / "modes.txt", {"hg": 15.0, "lg": -3.0, "off": -30.0})
+    result = run_script("modes.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["gain_hg_db"] == pytest.approx(15.0, abs=0.02)
+    assert values["gain_lg_db"] == pytest.approx(-3.0, abs=0.02)
+    assert values["gain_off_db"] == pytest.approx(-30.0, abs=0.05)
+    assert values["ready_hg"] == 1 and values["ready_lg"] == 1 and values["ready_off"] == 0
+    assert values["v_tap_before_hg"] == pytest.approx(1e-6, rel=1e-3)
+    assert values["modes_ok"] == 3
+
+
+def test_modes_low_gain_above_window(tmp_path):
+    write_modes(tmp_path / "modes.txt", {"hg": 15.0, "lg": 1.0, "off": -30.0})
+    values = figures(run_script("modes.py", tmp_path).stdout)
+    assert values["modes_ok"] == 2
+
+
+def test_modes_garbled(tmp_path):
+    (tmp_path / "modes.txt").write_text("time v(tone)\n0 1\n")
+    result = run_script("modes.py", tmp_path)
+    assert result.returncode != 0
+    assert "columns" in result.stderr
