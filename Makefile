@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv rtl typical test pytest signoff pending sizing clean
+.PHONY: all venv rtl typical curves test pytest signoff pending sizing clean
 
 all: typical
 
@@ -28,6 +28,10 @@ typical: venv rtl
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
+
+# doc/curves.png from the typical runs
+curves: typical
+	$(PYTHON) doc/curves.py
 
 test: pytest signoff pending
 

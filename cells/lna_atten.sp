@@ -13,9 +13,7 @@ xrg3 drive_shunt gate_s3 vss rppd w=0.5u l=40u ; as xrg1
 xrg4 drive_shunt gate_s4 vss rppd w=0.5u l=40u ; as xrg1
 
 * series switches
-* s1 and s2 sit at the ports, ahead of the coupling mim, so an open switch hides the mim and the pad from
-* the amplifier. their channels take the 0 v of rfin and rfout, which the bleeds also hold.
-* rfmode=1 needs psp103_nqs.osdi in the start-up file.
+* s1 and s2 sit at the ports, so an open switch hides the mim and the pad from the amplifier
 xs1 rfin gate_s1 pad_in vss sg13_lv_nmos w=80u l=0.13u ng=10 rfmode=1 ; 7.6 ohm on, 36 fF at the port when open
 xs2 rfout gate_s2 pad_out vss sg13_lv_nmos w=80u l=0.13u ng=10 rfmode=1 ; as xs1, even ng puts the smaller diffusion at the port
 
@@ -24,8 +22,7 @@ xrsh1 pad_in vss vss rppd w=2u l=3.2u ; 450 ohm matches the pad to the switch re
 xrser pad_in pad_mid vss rppd w=20u l=0.5u m=4 ; 2.5 ohm, small because the switches carry most of the series loss
 xrsh2 pad_out vss vss rppd w=2u l=3.2u ; as xrsh1
 
-* one coupling mim blocks dc between the ports. a second one in the path adds its own reactance and
-* bottom plate and costs about 1 dB of s11.
+* one coupling mim only, a second costs about 1 dB of s11
 xcc pad_mid pad_out vss cap_rfcmim w=75u l=75u ; 8.4 pF, the largest modelled size, about 3 ohm at 5.5 GHz
 
 * shunt switches

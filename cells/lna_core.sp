@@ -7,5 +7,10 @@ xatten rfin rfout byp_on vdd_lv vss lna_atten
 * vdd decoupling at the supply end of lt
 * 10 pF keeps the tank's ac ground with up to 0.5 nH of supply route
 xdec_vdd vdd vss cap_cmim w=82u l=82u
+* 20 pF through 20 ohm damps the route's resonance with xdec_vdd near 2.2 GHz, else s21 peaks there above the band
+xdamp_c vdd damp cap_cmim w=116u l=116u
+xdamp_r damp vss vss rppd w=10u l=0.5u
+
+* vdd_lv decoupling
 xdec_lv vdd_lv vss cap_cmim w=26u l=26u
 .ends lna_core

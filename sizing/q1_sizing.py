@@ -275,39 +275,46 @@ def cbe_point(cbe_side_um):
     return result
 
 
-def plot(stage, density, cbe_rows, path):
+def plot(stage, with_cbe, cbe_rows, path):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6))
+    figure, (left, middle, right) = plt.subplots(1, 3, figsize=(12, 3.6))
     emitters = [row["emitters"] for row in stage]
-    left.plot(emitters, [row["ropt"] for row in stage], "o-", label="Ropt (ohm)")
+    left.plot(emitters, [row["ropt"] for row in stage], "o-")
     left.axhline(50, color="grey", lw=0.8)
     left.set_xlabel("Q1 emitters at 4 mA, no Cbe")
     left.set_ylabel("Ropt (ohm)")
     twin = left.twinx()
-    twin.plot(emitters, [row["nfmin_db"] for row in stage], "s--", color="C1", label="NFmin")
+    twin.plot(emitters, [row["nfmin_db"] for row in stage], "s--", color="C1")
     twin.set_ylabel("NFmin (dB)", color="C1")
-    left.set_title("Q1 in its cascode, 5.5 GHz, tt")
+    left.set_title("Q1 in its cascode, 5.5 GHz, tt", fontsize=9)
+
+    middle.plot([row["cbe_pf"] for row in with_cbe], [row["ropt"] for row in with_cbe], "o-")
+    middle.axhline(50, color="grey", lw=0.8)
+    middle.set_xlabel("Cbe (pF), 32 emitters at 4 mA")
+    middle.set_ylabel("Ropt (ohm)")
+    middle.set_title("Ropt against Cbe, 5.5 GHz, tt", fontsize=9)
 
     cbe = [row["cbe_pf"] for row in cbe_rows]
     right.plot(cbe, [row["nf_db"] for row in cbe_rows], "o-", label="NF at 50 ohm, tt")
-    right.plot(cbe, [row["s21_db"] - 10 for row in cbe_rows], "^-", label="S21 - 10 dB, tt")
+    right.plot(cbe, [row["s21_db"] / 10 for row in cbe_rows], "^-", label="S21 / 10, tt")
     right.set_xlabel("Cbe (pF)")
     right.set_ylabel("dB")
     twin = right.twinx()
     for corner, style in (("tt", "C2"), ("ss_cold", "C3"), ("ff_cold", "C4")):
         twin.plot(cbe, [row[f"p1db_{corner}_dbm"] for row in cbe_rows], "s--", color=style, label=f"P1dB {corner}")
     twin.axhline(-19, color="grey", lw=0.8)
+    twin.set_ylim(-22, -6)
     twin.set_ylabel("input P1dB (dBm)")
-    right.set_title("lna against Cbe, schematic")
+    right.set_title("lna against Cbe, 5.5 GHz, schematic", fontsize=9)
     lines = right.get_legend_handles_labels()[0] + twin.get_legend_handles_labels()[0]
     labels = right.get_legend_handles_labels()[1] + twin.get_legend_handles_labels()[1]
     right.legend(lines, labels, fontsize=7, loc="lower left")
     figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=80)
 
 
 def main():
@@ -316,7 +323,7 @@ def main():
     with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
         stage = list(pool.map(stage_point, [4, 6, 8, 12, 16, 20], [4e-3] * 6))
         density = list(pool.map(stage_point, [8] * 5 + [16] * 5, [2e-3, 3e-3, 4e-3, 6e-3, 8e-3] * 2))
-        with_cbe = list(pool.map(stage_point, [8] * 5, [4e-3] * 5, [0.1e-12, 0.15e-12, 0.22e-12, 0.3e-12, 0.4e-12]))
+        with_cbe = list(pool.map(stage_point, [8] * 6, [4e-3] * 6, [0, 0.1e-12, 0.15e-12, 0.22e-12, 0.3e-12, 0.4e-12]))
         cbe_rows = list(pool.map(cbe_point, [0, 8, 10, 12, 14, 16]))
 
     print("Q1 stage at 5.5 GHz, tt (schematic)")
@@ -331,7 +338,7 @@ def main():
         print(f"{row['cbe_pf']:6.2f}  {row['lb_nh']:5.2f}  {row['s11_db']:6.1f}  {row['s21_db']:6.1f}  {row['nf_db']:5.2f}  "
               f"{row['compression_tt_db']:6.2f}  {row['compression_ss_cold_db']:11.2f}  {row['compression_ff_cold_db']:11.2f}  "
               f"{row['p1db_tt_dbm']:8.1f}  {row['p1db_ss_cold_dbm']:12.1f}  {row['p1db_ff_cold_dbm']:12.1f}")
-    plot(stage, density, cbe_rows, ROOT / "doc" / "sizing.png")
+    plot(stage, with_cbe, cbe_rows, ROOT / "doc" / "sizing.png")
 
 
 if __name__ == "__main__":
