@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv rtl typical curves test pytest signoff pending sizing clean
+.PHONY: all venv rtl typical curves test pytest signoff pending sizing review-cases clean
 
 all: typical
 
@@ -49,6 +49,10 @@ pending:
 
 sizing: venv
 	$(PYTHON) sizing/q1_sizing.py
+
+# cases r1 and r2 of doc/design_review.rst
+review-cases: venv
+	$(PYTHON) sizing/review_cases.py
 
 clean:
 	rm -rf build

@@ -12,12 +12,7 @@ lna modes under lna_ctrl: high gain, low gain and off after reset
 
 xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
 
-* supplies and reference
-vsupply supply 0 {vdd}
-rroute supply route 0.2
-lroute route vdd 0.5n
-vlow vdd_lv 0 {vdd_lv}
-ireference 0 iref {iref_current}
+.include supplies.sp
 
 * rf source and load
 vtone tone 0 sin(0 {tone_peak} {tone_frequency})

@@ -14,12 +14,7 @@ lna q1 collector-emitter voltage and compression at -22 dBm, high gain
 
 xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
 
-* supplies through the allowed route inductance, and the reference
-vsupply supply 0 {vdd}
-rroute supply route 0.2
-lroute route vdd 0.5n
-vlow vdd_lv 0 {vdd_lv}
-ireference 0 iref {iref_current}
+.include supplies.sp
 
 * mode pins through 1 kohm
 vcore core_source 0 {vdd_lv}

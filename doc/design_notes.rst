@@ -27,7 +27,8 @@ Supply route resonance
 With 10 pF of decoupling at the supply end of Lt and the allowed 0.5 nH of supply route, the route and the
 decoupling resonate near 2.2 GHz in series with the tank. The high-gain S21 then peaked at 18.8 dB near
 2.2 GHz, above the in-band 15 dB, although K stayed above 1. A second 20 pF MIM through 20 ohm of rppd damps
-the resonance: the peak near 2.1 GHz fell to 7.5 dB, at a cost of 0.27 dB of in-band S21.
+the resonance at a cost of 0.27 dB of in-band S21. The highest S21 outside 4.5 to 7 GHz is now 8.1 dB
+near 2 GHz (wide sweep of sparam_hg at tt from ``make``, schematic).
 
 Bias left on in off mode
 ------------------------

@@ -117,19 +117,21 @@ Cases from the second reading
      - Covered by
    * - R1
      - After extraction a single row is run, so most RF limits are never held on the drawn core. Wiring at the
-       drain moves the tank: 0.1 pF more at the tank node lowers S21 at 5.85 GHz by 1.6 dB at tt (scratch run
-       of sparam_hg, schematic, 14.8 to 13.2 dB), more than the ss_hot margin.
+       drain moves the tank: 0.1 pF more at the tank node lowers S21 at 5.85 GHz from 14.9 to 13.3 dB at tt
+       (``make review-cases``, schematic), more than the 0.4 dB margin of s21_hg at ss_hot.
      - serious
      - The analog configuration must place the extracted lna_core in lna with its coils and run sparam_hg,
        sparam_lg, noise_hg, vce_hg and power on it, against every transistor limit at its corners.
      - not built yet: the layout, its configuration and these rows are in signoff/pending
    * - R2
      - The tank returns to a VDD with no decoupling, and the benches give VDD no impedance. With 0.5 nH of
-       supply route and no decoupling, S21 at tt falls from 15.5 to 13.2 dB at 5.5 GHz and from 14.8 to
-       11.2 dB at 5.85 GHz (scratch run of sparam_hg, schematic).
+       supply route and no decoupling, S21 at tt falls from 15.6 to 13.6 dB at 5.5 GHz and from 14.9 to
+       11.6 dB at 5.85 GHz, and the tank moves down to peak at 18.9 dB below the band (``make review-cases``,
+       schematic).
      - serious
-     - 10 pF of MIM from VDD to VSS in lna_core at the supply end of Lt. The port table allows 0.5 nH of supply
-       inductance, and every bench feeds VDD through 0.5 nH and 0.2 ohm.
+     - 10 pF of MIM from VDD to VSS in lna_core at the supply end of Lt, and 20 pF through 20 ohm that damps
+       the route's resonance with it near 2.2 GHz. The port table allows 0.5 nH of supply inductance, and
+       every bench feeds VDD through 0.5 nH and 0.2 ohm.
      - every row of sparam_hg, sparam_lg, noise_hg, vce_hg, power and modes
    * - R3
      - The Verilog-A model has no noise, so .noise on the delivered model reads far below the transistor NF.

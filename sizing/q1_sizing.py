@@ -1,7 +1,4 @@
-"""Noise parameters of Q1 in its cascode, and the lna's noise and compression against Cbe.
-
-Run from the project root with `make sizing`. Results go to build/sizing/ and doc/sizing.png.
-"""
+"""Noise parameters of Q1 in its cascode, and the lna's noise and compression against Cbe."""
 import concurrent.futures
 import math
 import os

@@ -46,7 +46,7 @@ ff_cold and ff_hot, and the mismatch rows 30 fixed-seed samples at tt.
 | Logic bench, reset test, flow slack and routing | | | | not built |
 
 The gain compression at -22 dBm, from vce_hg on transistors, is 0.04 dB at tt and at most 0.07 dB
-(ss_cold). Q1 collector current is 3.94 mA at tt (power bench). The modes bench at tt gives 15.9 dB in high
+(ss_cold). Q1 collector current is 3.94 mA at tt (power bench). The modes bench at tt gives 15.6 dB in high
 gain, -3.2 dB in low gain and -55 dB in off at 5.5 GHz, with the tap at 0 V before S_hg first closes.
 What is not met or not built is listed in `signoff/pending`, which CI prints.
 
@@ -91,13 +91,15 @@ matplotlib, pytest) are installed from PyPI into `.venv` by the Makefile.
 | `make test` | pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make curves` | `make`, then doc/curves.png from those runs |
 | `make sizing` | the Q1 sizing study of doc/sizing.rst (not in CI, about 80 s on 4 workers) |
+| `make review-cases` | the supply and tank cases R1 and R2 of doc/design_review.rst (not in CI) |
 
 `signoff` is the project's sign-off tool. It runs the benches of `signoff/lna.toml` at the five corners and
 with mismatch, and holds each figure to the locked limits in `signoff/lna.limits.toml`. Only a last line of
 SIGNOFF PASS is signed off. The project ends SIGNOFF OPEN today, because the rows and parts in
 `signoff/pending` are not built yet.
 
-CI (`.ci/run`) runs `make venv` and `make test` on a clean clone. Its wall time is recorded below.
+CI (`.ci/run`) runs `make venv` and `make test` on a clean clone with an empty HOME. On a clean clone of
+this state it took 94 s of wall time on 8 cores (6.6 CPU minutes), ending SIGNOFF OPEN.
 
 ## Contents
 
@@ -105,7 +107,7 @@ CI (`.ci/run`) runs `make venv` and `make test` on a clean clone. Its wall time 
 |---|---|
 | cells/ | one SPICE subcircuit a block: lna_amp, lna_bias, lna_atten, lna_core (the drawn unit), coil, lna |
 | rtl/lna_ctrl.sv | mode controller |
-| benches/ | ngspice decks sparam_hg, sparam_lg, noise_hg, vce_hg, power and modes, with their post scripts |
+| benches/ | ngspice decks sparam_hg, sparam_lg, noise_hg, vce_hg, power and modes, their post scripts, and the supplies they share |
 | measure/ | S-parameter, noise, tone and compression measurements |
 | sizing/ | the Q1 sizing study |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
