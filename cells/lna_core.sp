@@ -12,5 +12,5 @@ xdamp_c vdd damp cap_cmim w=116u l=116u
 xdamp_r damp vss vss rppd w=10u l=0.5u
 
 * vdd_lv decoupling
-xdec_lv vdd_lv vss cap_cmim w=26u l=26u
+xdec_lv vdd_lv vss cap_cmim w=26u l=26u ; 1 pF beside the switch drivers
 .ends lna_core
