@@ -42,7 +42,7 @@ and the shunt is 40 um, so off mode holds every HBT off at every corner and the 
 Attenuator order
 ----------------
 
-The plan puts the coupling MIMs ahead of S1 and S2. With that order the MIM bottom plate and the switch
+The first attenuator put the coupling MIMs ahead of S1 and S2. With that order the MIM bottom plate and the switch
 junctions sit on RFIN and RFOUT, and each port saw 59 fF in high gain, at the edge of what the high-gain
 match can absorb. S1 and S2 now sit at the ports with one 8.4 pF cap_rfcmim in the middle of the pad, which
 gives 42 fF at each port. Both plates sit at 0 V in every mode, so the MIM needs no recovery time after

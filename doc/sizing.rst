@@ -66,9 +66,9 @@ Choice
 
 32 emitters (eight units) at 4 mA, Cbe = 0.15 pF (MIM of 10 x 10 um), Lb = 1.77 nH, Le = 0.133 nH.
 
-The 32-emitter Q1 already presents about 0.5 pF with the Miller share of its collector capacitance, so its
-input P1dB is near -10 dBm with no Cbe at all, 9 dB above the 3 dB margin over the specification's -22 dBm
-that the plan asks for at the cold corners. The least Cbe that keeps that margin is therefore zero, and
-Cbe is chosen for the noise match instead. At 0.15 pF Ropt of the stage is 53 ohm and the LNA's NF at
+The 32-emitter Q1 already presents about 0.5 pF with the Miller share of its collector capacitance, so the
+input P1dB is -10.7 dBm at ss_cold with no Cbe at all, 8.3 dB above the -19 dBm that a 3 dB margin over
+the specification's -22 dBm asks for at the cold corners. The least Cbe that keeps that margin is
+therefore zero, and Cbe is chosen for the noise match instead. At 0.15 pF Ropt of the stage is 53 ohm and the LNA's NF at
 50 ohm is at its least over the sweep. The compression figures are from 6 ns transients of the whole LNA
 at 5.5 GHz, read over the last 3 ns, so a bias shift slower than that is not in them.
