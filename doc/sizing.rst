@@ -66,7 +66,7 @@ Choice
 
 32 emitters (eight units) at 4 mA, Cbe = 0.15 pF (MIM of 10 x 10 um), Lb = 1.77 nH, Le = 0.133 nH.
 
-The 32-emitter Q1 already presents about 0.5 pF with the Miller share of its collector capacitance, so the
+The 32-emitter Q1 already loads its input with the Miller share of its collector capacitance, so the
 input P1dB is -10.7 dBm at ss_cold with no Cbe at all, 8.3 dB above the -19 dBm that a 3 dB margin over
 the specification's -22 dBm asks for at the cold corners. The least Cbe that keeps that margin is
 therefore zero, and Cbe is chosen for the noise match instead. At 0.15 pF Ropt of the stage is 53 ohm and the LNA's NF at

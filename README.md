@@ -5,7 +5,7 @@ hard IP on IHP SG13G2 for 5.15 to 5.85 GHz. It has a high-gain range for weak si
 with an sg13_hv common-gate device and a tapped LC tank, and a low-gain bypass for strong ones, a switched
 rppd attenuator. A small controller turns the asynchronous EN and GAIN_SEL pins into the analog controls.
 Q1 is sized by the optimum-current-density method: 32 emitters at 4 mA with 0.15 pF across base and
-emitter put the optimum noise resistance of the stage at 50 ohm (doc/sizing.rst).
+emitter put the optimum noise resistance of the stage near 50 ohm (doc/sizing.rst).
 
 ```
  RFIN --+-- S_in -- Cin --+--[Lb]-- Q1 base   (Cbe to emitter)   Q1 emitter --[Le]-- VSS
