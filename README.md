@@ -99,7 +99,7 @@ SIGNOFF PASS is signed off. The project ends SIGNOFF OPEN today, because the row
 `signoff/pending` are not built yet.
 
 CI (`.ci/run`) runs `make venv` and `make test` on a clean clone with an empty HOME. On a clean clone of
-this state it took 94 s of wall time on 8 cores (6.6 CPU minutes), ending SIGNOFF OPEN.
+this state it took 97 s of wall time on 8 cores (6.8 CPU minutes), ending SIGNOFF OPEN.
 
 ## Contents
 
