@@ -23,7 +23,7 @@ Findings on the plan
        input P1dB falls near -31 dBm. More collector current does not help.
      - serious
      - Cbe across base and emitter, chosen by the sizing bench from measured NF and compression. The 32-emitter
-       Q1 with the Miller capacitance of its cascode keeps P1dB between -10.8 and -7.7 dBm at tt, ss_cold and
+       Q1 with the Miller capacitance of its cascode keeps P1dB between -10.7 and -7.6 dBm at tt, ss_cold and
        ff_cold over every Cbe swept, so Cbe is set by the noise match instead (0.15 pF).
      - ``make sizing`` (doc/sizing.rst); vce_hg prints the compression at -22 dBm at every corner; row p1db_hg
        once the model is built

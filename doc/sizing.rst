@@ -51,15 +51,15 @@ worst S11 over the band at each step and Le and the tank held:
 Cbe (pF)   Lb (nH)  S11      S21      NF      compression at     P1dB tt      P1dB ss_cold
                     (dB)     (dB)     (dB)    -22 dBm, ss_cold   (dBm)        (dBm)
 =========  =======  =======  =======  ======  =================  ===========  ===========
-0          2.02     -16.9    16.2     1.79    0.10 dB            -10.8        -10.7
-0.10       1.85     -14.6    15.5     1.70    0.08 dB            -9.8         -9.8
-0.15       1.77     -13.5    15.1     1.70    0.08 dB            -9.5         -9.6
-0.22       1.69     -12.4    14.7     1.72    0.07 dB            -9.2         -9.4
-0.29       1.61     -11.3    14.2     1.79    0.06 dB            -8.9         -9.1
-0.38       1.53     -10.3    13.7     1.91    0.02 dB            -8.5         -8.8
+0          2.01     -17.1    15.9     1.80    0.10 dB            -10.7        -10.6
+0.10       1.85     -14.7    15.2     1.71    0.08 dB            -9.7         -9.8
+0.15       1.77     -13.6    14.9     1.70    0.08 dB            -9.5         -9.6
+0.22       1.69     -12.4    14.4     1.73    0.07 dB            -9.2         -9.3
+0.29       1.60     -11.3    13.9     1.80    0.06 dB            -8.8         -9.0
+0.38       1.52     -10.3    13.4     1.92    0.02 dB            -8.4         -8.7
 =========  =======  =======  =======  ======  =================  ===========  ===========
 
-S11, S21 and NF are at the typical corner. P1dB at ff_cold lies 0.6 to 1.1 dB above the typical figure.
+S11, S21 and NF are at the typical corner. P1dB at ff_cold lies 0.5 to 0.9 dB above the typical figure.
 
 Choice
 ------
@@ -67,7 +67,7 @@ Choice
 32 emitters (eight units) at 4 mA, Cbe = 0.15 pF (MIM of 10 x 10 um), Lb = 1.77 nH, Le = 0.133 nH.
 
 The 32-emitter Q1 already loads its input with the Miller share of its collector capacitance, so the
-input P1dB is -10.7 dBm at ss_cold with no Cbe at all, 8.3 dB above the -19 dBm that a 3 dB margin over
+input P1dB is -10.6 dBm at ss_cold with no Cbe at all, 8.4 dB above the -19 dBm that a 3 dB margin over
 the specification's -22 dBm asks for at the cold corners. The least Cbe that keeps that margin is
 therefore zero, and Cbe is chosen for the noise match instead. At 0.15 pF Ropt of the stage is 53 ohm and the LNA's NF at
 50 ohm is at its least over the sweep. The compression figures are from 6 ns transients of the whole LNA

@@ -158,13 +158,10 @@ def lna_cells(folder, cbe_side_um, base_nh):
     (folder / "cells.sp").write_text("\n".join(parts + [amp, top]))
 
 
-FIXTURE = """xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
-vsupply supply 0 {vdd}
-rroute supply route 0.2
-lroute route vdd 0.5n
-vlow vdd_lv 0 {vdd_lv}
-ireference 0 iref 0.5m
-vcore core_source 0 {vdd_lv}
+FIXTURE = f""".param iref_current=0.5m
+.include {ROOT}/benches/supplies.sp
+xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
+vcore core_source 0 {{vdd_lv}}
 rcore core_source core_on 1k
 rbypass byp_on 0 1k
 """
