@@ -145,17 +145,21 @@ def stage_point(units, current, cbe=0.0):
 
 # the lna against cbe
 
-def lna_cells(folder, cbe_side_um, base_nh):
+def write_cells(folder, changes=()):
+    """The lna's cells into folder/cells.sp, each (cell, line pattern, replacement) applied once or more."""
+    texts = {name: (ROOT / f"cells/{name}.sp").read_text() for name in ("coil", "lna_amp", "lna_bias", "lna_atten", "lna_core", "lna")}
+    for name, pattern, replacement in changes:
+        texts[name], count = re.subn(rf"(?m)^{pattern}$", replacement, texts[name])
+        if not count:
+            raise RuntimeError(f"{pattern} not found in cells/{name}.sp")
     folder.mkdir(parents=True, exist_ok=True)
-    amp = (ROOT / "cells/lna_amp.sp").read_text()
-    amp, count = re.subn(r"(?m)^xcbe base emit cap_cmim .*$",
-                         f"xcbe base emit cap_cmim w={cbe_side_um}u l={cbe_side_um}u" if cbe_side_um else "", amp)
-    top, found = re.subn(r"(?m)^xlb base_in base coil l=\S+", f"xlb base_in base coil l={base_nh}n",
-                         (ROOT / "cells/lna.sp").read_text())
-    if count != 1 or found != 1:
-        raise RuntimeError("cbe or lb not found in the cells")
-    parts = [(ROOT / f"cells/{name}.sp").read_text() for name in ("coil", "lna_bias", "lna_atten", "lna_core")]
-    (folder / "cells.sp").write_text("\n".join(parts + [amp, top]))
+    (folder / "cells.sp").write_text("\n".join(texts.values()))
+
+
+def lna_cells(folder, cbe_side_um, base_nh):
+    cbe = f"xcbe base emit cap_cmim w={cbe_side_um}u l={cbe_side_um}u" if cbe_side_um else ""
+    write_cells(folder, [("lna_amp", r"xcbe base emit cap_cmim .*", lambda match: cbe),
+                         ("lna", r"xlb base_in base coil l=\S+( .*)?", lambda match: f"xlb base_in base coil l={base_nh}n")])
 
 
 FIXTURE = f""".param iref_current=0.5m

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from q1_sizing import FIXTURE, ROOT, header, ngspice  # noqa: E402
+from q1_sizing import FIXTURE, ROOT, header, ngspice, write_cells  # noqa: E402
 
 BUILD = ROOT / "build" / "review_cases"
 
@@ -16,16 +16,6 @@ VARIANTS = {
     "0.1 pF more at the tank node": [("lna_amp", r"xw_tank tank vss cparasitic c=(\S+)f", lambda match: f"xw_tank tank vss cparasitic c={float(match[1]) + 100:g}f")],
     "no vdd decoupling": [("lna_core", r"x(dec_vdd|damp_c|damp_r) .*", lambda match: "")],
 }
-
-
-def cells(folder, changes):
-    texts = {name: (ROOT / f"cells/{name}.sp").read_text() for name in ("coil", "lna_amp", "lna_bias", "lna_atten", "lna_core", "lna")}
-    for name, pattern, replacement in changes:
-        texts[name], count = re.subn(rf"(?m)^{pattern}$", replacement, texts[name])
-        if not count:
-            raise RuntimeError(f"{pattern} not found in cells/{name}.sp")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.sp").write_text("\n".join(texts.values()))
 
 
 def s21(folder):
@@ -56,7 +46,7 @@ def main():
     print(f"{'case':32s} {'5.15 GHz':>9s} {'5.5 GHz':>9s} {'5.85 GHz':>9s} {'peak 0.5-4.5 GHz':>17s}")
     for number, (name, changes) in enumerate(VARIANTS.items()):
         folder = BUILD / f"case{number}"
-        cells(folder, changes)
+        write_cells(folder, changes)
         band, peak = s21(folder)
         print(f"{name:32s} {band[0]:9.2f} {band[7]:9.2f} {band[-1]:9.2f} {peak:17.2f}")
 
