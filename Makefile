@@ -1,11 +1,12 @@
 PYTHON := .venv/bin/python
+PDK_ROOT ?= /opt/pdk
 BENCHES := sparam_hg sparam_lg noise_hg vce_hg power modes
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv rtl typical curves test pytest signoff pending sizing review-cases clean
+.PHONY: all venv rtl layout layout-png typical curves test pytest signoff pending sizing compression review-cases clean
 
 all: typical
 
@@ -23,8 +24,19 @@ build/rtl/lna_ctrl.vvp: rtl/lna_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# drawn core
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: $(wildcard layout/*.py)
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/lna_core.py
+
+layout-png: layout
+	$(KLAYOUT) -r doc/layout_png.py
+
 # every bench once at the typical corner
-typical: venv rtl
+typical: venv rtl layout
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -38,7 +50,7 @@ test: pytest signoff pending
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff: venv rtl
+signoff: venv rtl layout
 	@for config in $(CONFIGS); do \
 		signoff run $$config || exit 1; \
 	done
@@ -49,6 +61,11 @@ pending:
 
 sizing: venv
 	$(PYTHON) sizing/q1_sizing.py
+
+# settled compression and p1db at every corner, on the extracted core
+compression: venv layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) sizing/compression.py
 
 # cases r1 and r2 of doc/design_review.rst
 review-cases: venv

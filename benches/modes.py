@@ -16,9 +16,9 @@ TONE_HZ = 5.5e9
 WINDOW = 110 / TONE_HZ
 MARGIN = 1e-9
 TAP_WINDOW = 10 / TONE_HZ
-CLOCK_PERIOD = 25e-9
+WHOLE_TONE = 0.99
 COLUMNS = ["time", "v(tone)", "v(rfout)", "v(ready)", "v(core_on)", "v(byp_on)", "v(vdd_lv)",
-           "v(xdut.xcore.xamp.tap)"]
+           "v(xdut.xcore.tap)"]
 
 
 def read_modes(path):
@@ -50,6 +50,9 @@ def gain_db(waves, start, stop):
     source = tone_amplitude(waves["time"], waves["tone"], TONE_HZ, start, stop)
     if not output > 0 or not source > 0:
         raise MeasurementError(f"no tone found between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    # the bench gates the tone, so a window that a burst covers only in part would read low
+    if source < WHOLE_TONE * np.max(np.abs(waves["tone"])):
+        raise MeasurementError(f"the tone is not whole between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
     # transducer gain into 50 ohm from the open-circuit source voltage
     return 20 * math.log10(2 * output / source)
 
@@ -72,12 +75,8 @@ def measure(waves):
     low_start = first_after(ready_rises, bypass_rise, "READY rising in low gain") + MARGIN
 
     # off
-    # READY of the off mode rises after the run ends, so the off window is the
-    # last whole periods of the run, held at least one clock after byp_on fell
     bypass_fall = first_after(crossings(time, waves["byp_on"], threshold, False), low_start, "byp_on falling")
-    off_start = time[-1] - WINDOW
-    if off_start < bypass_fall + CLOCK_PERIOD:
-        raise MeasurementError(f"byp_on fell at {bypass_fall * 1e9:.3f} ns, too late for an off window before the end")
+    off_start = first_after(ready_rises, bypass_fall, "READY rising in off") + MARGIN
 
     figures = {}
     for mode, start in (("hg", high_start), ("lg", low_start), ("off", off_start)):
@@ -91,7 +90,7 @@ def measure(waves):
     figures["modes_ok"] = (
         int(figures["gain_hg_db"] >= 11 and figures["ready_hg"] == 1)
         + int(-6 <= figures["gain_lg_db"] <= 0 and figures["ready_lg"] == 1)
-        + int(figures["gain_off_db"] < -20)
+        + int(figures["gain_off_db"] < -20 and figures["ready_off"] == 1)
     )
     return figures
 

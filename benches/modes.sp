@@ -4,7 +4,7 @@ lna modes under lna_ctrl: high gain, low gain and off after reset
 .include ../cells/lna.sp
 
 .param vdd=2.5 vdd_lv=1.2
-.param iref_current=0.5m
+.param iref_current=0.25m
 .param tone_frequency=5.5g
 
 * -30 dBm available from 50 ohm
@@ -15,13 +15,17 @@ xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
 .include supplies.sp
 
 * rf source and load
-vtone tone 0 sin(0 {tone_peak} {tone_frequency})
+* READY rises near 327.7, 652.7 and 977.7 ns and each window lasts 20 ns, so the tone is on only
+* from 10 ns before to 10 ns after each window, and the transient takes long steps between them;
+* modes.py checks that the tone is whole in each window
+vburst burst 0 pwl(0 0 318n 0 319n 1 358n 1 359n 0 643n 0 644n 1 683n 1 684n 0 968n 0 969n 1)
+btone tone 0 v={tone_peak}*sin(6.283185307*{tone_frequency}*time)*v(burst)
 rsource tone rfin 50
 rload rfout 0 50
 
 * controller pins
 * high gain is written while reset is held, and each later write follows the
-* READY window of the mode before, to keep the three modes inside 0.8 us
+* READY window of the mode before, so the three modes and their READY fit in 1 us
 vclock clock_source 0 pulse(0 {vdd_lv} 2.5n 100p 100p 12.4n 25n)
 vreset reset_source 0 pwl(0 0 15n 0 15.1n {vdd_lv})
 venable enable_source 0 pwl(0 0 1n 0 1.1n {vdd_lv} 665n {vdd_lv} 665.1n 0)
@@ -42,12 +46,14 @@ acontrols [core_on_d byp_on_d ready_d] [core_on byp_on ready] control_output
 * give the outputs a flip-flop's clock-to-output delay in place of the 1 ns default
 .model lna_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lna_ctrl.vvp"] delay=100p
 
+.options klu
+
 .control
-save v(tone) v(rfout) v(ready) v(core_on) v(byp_on) v(vdd_lv) v(xdut.xcore.xamp.tap)
-tran 4p 800n
+save v(tone) v(rfout) v(ready) v(core_on) v(byp_on) v(vdd_lv) v(xdut.xcore.tap)
+tran 10p 1002n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata modes.txt v(tone) v(rfout) v(ready) v(core_on) v(byp_on) v(vdd_lv) v(xdut.xcore.xamp.tap)
+wrdata modes.txt v(tone) v(rfout) v(ready) v(core_on) v(byp_on) v(vdd_lv) v(xdut.xcore.tap)
 .endc
 
 .end

@@ -4,7 +4,7 @@ lna s-parameters in low gain
 .include ../cells/lna.sp
 
 .param vdd=2.5 vdd_lv=1.2
-.param iref_current=0.5m
+.param iref_current=0.25m
 
 xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
 

@@ -11,20 +11,22 @@ from measure.tone import tone_amplitude  # noqa: E402
 from measure.waves import read_waves  # noqa: E402
 
 TONE_HZ = 5.5e9
-START, STOP = 3e-9, 6e-9
+# windows as in vce_hg.sp: the large tone after five time constants of the base bias
+SMALL_WINDOW = (5e-9, 10e-9)
+LARGE_WINDOW = (70e-9, 80e-9)
 COLUMNS = ["time", "v(tone)", "v(rfout)"]
 
 
-def amplitudes(path):
+def amplitudes(path, window):
     waves = read_waves(path, COLUMNS)
-    return [tone_amplitude(waves["time"], waves[name], TONE_HZ, START, STOP) for name in ("v(tone)", "v(rfout)")]
+    return [tone_amplitude(waves["time"], waves[name], TONE_HZ, *window) for name in ("v(tone)", "v(rfout)")]
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        small = amplitudes(folder / "small.txt")
-        large = amplitudes(folder / "large.txt")
+        small = amplitudes(folder / "small.txt", SMALL_WINDOW)
+        large = amplitudes(folder / "large.txt", LARGE_WINDOW)
         compression = gain_compression_db(*small, *large)
     except MeasurementError as error:
         print(f"vce_hg: {error}", file=sys.stderr)

@@ -4,7 +4,7 @@ lna q1 collector-emitter voltage and compression at -22 dBm, high gain
 .include ../cells/lna.sp
 
 .param vdd=2.75 vdd_lv=1.2
-.param iref_current=0.5m
+.param iref_current=0.25m
 .param tone_frequency=5.5g
 
 * -22 dBm and -40 dBm available from 50 ohm
@@ -27,23 +27,25 @@ vtone tone 0 dc 0 sin(0 {tone_peak} {tone_frequency})
 rsource tone rfin 50
 rload rfout 0 50
 
-bvce vce 0 v=v(xdut.xcore.xamp.col)-v(xdut.emit)
+bvce vce 0 v=v(xdut.xcore.col)-v(xdut.emit)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
-* the window starts after 3 ns, when the bias has taken up the tone's rectified current
+* the tone's rectified base current lowers vbe through rb, with the time constant of rb against cin
+* (11 ns at tt, 13 ns at ss_cold), so the -22 dBm figures are read over 70 to 80 ns, after five of them
+* at -40 dBm the bias moves by microvolts, so the reference gain is read over 5 to 10 ns
 .control
 save v(tone) v(rfout) v(vce)
-tran 2p 6n 0 2p
-meas tran vce_dc_v avg v(vce) from=3n to=6n
-meas tran vce_peak_v max v(vce) from=3n to=6n
+tran 2p 80n 0 4p
+meas tran vce_dc_v avg v(vce) from=70n to=80n
+meas tran vce_peak_v max v(vce) from=70n to=80n
 set wr_singlescale
 set wr_vecnames
 wrdata large.txt v(tone) v(rfout)
 alterparam tone_peak=small_peak
 reset
 save v(tone) v(rfout)
-tran 2p 6n 0 2p
+tran 2p 10n 0 4p
 wrdata small.txt v(tone) v(rfout)
 .endc
 

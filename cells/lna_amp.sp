@@ -1,5 +1,5 @@
 * high-gain path: input switch, hbt cascode, tapped tank, output switch
-.subckt lna_amp rfin rfout base_in base emit tank vcas core_on vdd vdd_lv vss
+.subckt lna_amp rfin rfout base_in base emit tank vcas col tap core_on vdd vdd_lv vss
 
 * switch drivers
 xdrv_p1 on_b core_on vdd_lv vdd_lv sg13_lv_pmos w=2u l=0.13u ng=2 ; static load, twice the nmos for a mid-rail threshold
@@ -9,7 +9,7 @@ xdrv_n2 on on_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as xdrv_p2
 
 * input switch s_in
 * the gate resistor lets the gate follow the channel at rf, else the driver loads the signal
-xs_in rfin gate_in inp vss sg13_lv_nmos w=200u l=0.13u ng=40 ; 3 ohm on, 0.2 dB of nf
+xs_in rfin gate_in inp vss sg13_lv_nmos w=200u l=0.13u ng=40 rfmode=1 ; 3 ohm on, 0.2 dB of nf
 xrg_in on gate_in vss rppd w=0.5u l=19u ; 10 kohm, about 2 ns with the s_in gate
 xbleed_in inp vss vss rppd w=0.5u l=29u ; 15 kohm holds the isolated node at 0 V
 xcin inp base_in cap_cmim w=52u l=52u ; 4 pF dc block, 7 ohm at 5.5 GHz taken up by lb
@@ -26,24 +26,17 @@ xq1_8 col base emit vss npn13G2 Nx=4
 xcbe base emit cap_cmim w=10u l=10u ; 0.15 pF brings ropt of the stage to 50 ohm
 
 * cascode
-xm2 tank vcas col vss sg13_hv_nmos w=160u l=0.45u ng=40 ; 40 fingers of the vcas stack device, low col impedance for little miller gain
+xm2 tank vcas col vss sg13_hv_nmos w=160u l=0.45u ng=40 rfmode=1 ; 40 fingers of the vcas stack device, low col impedance for little miller gain
 xcas_dec vcas vss cap_cmim w=40u l=40u ; 2.4 pF beside m2, 12 ohm at 5.5 GHz on the gate
+* col has no dc path while q1 and m2 are off, and the transient crawls there without one
+xbleed_col col vss vss rppd w=0.5u l=23u b=3 ; 48 kohm, 17 uA in high gain
 
 * tank tap to 50 ohm
-xc1 tank tap cap_cmim w=30u l=30u ; 1.35 pF, with c2 and lt = 1.2 nH centres the tank at 5.5 GHz
-xc2 tap vss cap_cmim w=25.6u l=25.6u ; 0.98 pF, tap ratio trades peak gain for a flat band
+xc1 tank tap cap_cmim w=17u l=17u ; 0.43 pF, with c2, lt and the drawn wiring centres the tank near 5.6 GHz
+xc2 tap vss cap_cmim w=19u l=19u ; 0.54 pF, a tap ratio near 2.3 trades peak gain for a flat band
 xbleed_tap tap vss vss rppd w=0.5u l=29u ; 15 kohm holds the tap at 0 V while s_hg is open
 
 * output switch s_hg
-xs_hg tap gate_hg rfout vss sg13_lv_nmos w=100u l=0.13u ng=20 ; 6 ohm on, 60 fF on rfout when open
+xs_hg tap gate_hg rfout vss sg13_lv_nmos w=100u l=0.13u ng=20 rfmode=1 ; 6 ohm on, 60 fF on rfout when open
 xrg_hg on gate_hg vss rppd w=0.5u l=19u ; as xrg_in
-
-* wire loads
-xw_base base vss cparasitic c=15f
-xw_emit emit vss cparasitic c=10f
-xw_col col vss cparasitic c=10f
-xw_tank tank vss cparasitic c=20f
-xw_tap tap vss cparasitic c=10f
-xw_in rfin vss cparasitic c=15f
-xw_out rfout vss cparasitic c=15f
 .ends lna_amp

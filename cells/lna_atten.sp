@@ -32,11 +32,4 @@ xs4 pad_out gate_s4 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 ; as xs3
 * bleeds
 xrb1 rfin vss vss rppd w=0.5u l=28u ; 14 kohm, 0.02 dB across 50 ohm
 xrb2 rfout vss vss rppd w=0.5u l=28u ; as xrb1
-
-* estimated wire loads
-xw1 rfin vss cparasitic c=5f ; about 100 um of top metal to the pin
-xw2 rfout vss cparasitic c=5f ; as xw1
-xw3 pad_in vss cparasitic c=3f ; short lower-metal run inside the pad
-xw4 pad_out vss cparasitic c=3f ; as xw3
-
 .ends lna_atten

@@ -37,12 +37,12 @@ def main():
     left.set_xlabel("frequency (GHz)")
     left.set_ylabel("dB")
     left.legend(fontsize=7)
-    left.set_title("S-parameters, tt, schematic", fontsize=9)
+    left.set_title("S-parameters, tt, extracted core", fontsize=9)
 
     right.plot(frequency / 1e9, noise.noise_figure_db(density, 50.0, noiseless_source=True), "o-")
     right.set_xlabel("frequency (GHz)")
     right.set_ylabel("NF (dB)")
-    right.set_title("high-gain noise figure, tt, schematic", fontsize=9)
+    right.set_title("high-gain noise figure, tt, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "curves.png", dpi=80)
 

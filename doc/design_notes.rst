@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Failures met while the first cut was built, each with its cause and fix. Figures are from scratch runs on the
-schematic made while designing and not kept, at the typical corner unless another corner is named.
+Failures met while the design was built, each with its cause and fix. Figures are from scratch runs made while
+designing and not kept (``signoff sim`` of one bench), at the typical corner unless another corner is named, on
+the schematic unless the extracted core is named.
 
 Switch gates tied to their drivers
 ----------------------------------
@@ -27,8 +28,9 @@ Supply route resonance
 With 10 pF of decoupling at the supply end of Lt and the allowed 0.5 nH of supply route, the route and the
 decoupling resonate near 2.2 GHz in series with the tank. The high-gain S21 then peaked at 18.8 dB near
 2.2 GHz, above the in-band 15 dB, although K stayed above 1. A second 20 pF MIM through 20 ohm of rppd damps
-the resonance at a cost of 0.27 dB of in-band S21. The highest S21 outside 4.5 to 7 GHz is now 8.1 dB
-near 2 GHz (wide sweep of sparam_hg at tt from ``make``, schematic).
+the resonance at a cost of 0.27 dB of in-band S21. The highest S21 outside 4.5 to 7 GHz was then 8.1 dB
+near 2 GHz on the first cut. With the 2.1 nH tank the highest S21 between 0.5 and 4.5 GHz is 13.1 dB
+(``make review-cases``, schematic), and Rollett K stays above 3.8 at every corner.
 
 Bias left on in off mode
 ------------------------
@@ -36,8 +38,9 @@ Bias left on in off mode
 With a 1 mA reference the disable shunt on the replica node (hv NMOS, 10 um) could not sink IREF from a
 gate at VDD_LV, so Q1 drew 4.9 mA in off mode and the off gain was only -26 dB. At ss_cold and ss_hot the
 modes bench stopped on its first time step in the stack's copy transistor, after the HBT model's self-heating
-node reported NaN, because the half-on mirror started from a saturated state. The reference is 0.5 mA (I_C/8)
-and the shunt is 40 um, so off mode holds every HBT off at every corner and the modes bench runs at all five.
+node reported NaN, because the half-on mirror started from a saturated state. The reference was then 0.5 mA (I_C/8)
+with a 40 um shunt, so off mode held every HBT off at every corner and the modes bench ran at all five. The
+reference is now 0.25 mA and the shunt 20 um, in the same proportion.
 
 Attenuator order
 ----------------
@@ -63,3 +66,70 @@ Logic in d_cosim
 rst_n held low from time zero is no edge to Icarus, so the controller's outputs stayed unknown. The modes
 bench holds reset across one clock edge. With d_cosim's default 1 ns output delay a run stopped with
 "timestep too small" at a clock edge, which a 100 ps delay removed.
+
+Compression read before the base bias settles
+---------------------------------------------
+
+The first vce_hg and sizing runs read the tone over 3 to 6 ns after it started. Under a large tone the
+rectified base current of Q1 flows through Rb and lowers VBE, and Cin holds the base side of Rb, so the bias
+falls with a time constant of Rb times Cin (25 ns with 6 kohm). Compression and P1dB read early were about
+3 dB optimistic. Rb is now 3 kohm, which halves both the time constant (11 ns at tt and 13 ns at ss_cold
+from ``make sizing``) and the VBE drop, for about 0.04 dB of NF. vce_hg, ``make sizing`` and
+``make compression`` read every large tone over 70 to 80 ns, after five time constants at the slowest corner.
+
+Replica follower
+----------------
+
+To cut the bias power the replica was first taken to one emitter (1/32 of I_C) with an npn follower between
+the replica's collector and Rb to carry Q1's base current. I_C fell to 3.26 mA at tt and 2.8 mA at ff_cold.
+The follower lifted the replica's collector by one VBE, to 1.57 V against Q1's 0.8 V, and self-heating and
+the Early effect then gave the replica 18% more current per emitter than Q1 at the same VBE. Without the
+follower the one-emitter replica lost Q1's base current instead, and I_C fell 10% at ss_hot. The replica is
+now two emitters (1/16 of I_C) with its collector at one VBE, as Q1's is, and the copy that feeds the Vcas
+stack is one emitter. I_C is 3.92 mA at tt and 3.81 mA at ss_hot, and the power at tt falls from 12.4 to
+10.5 mW.
+
+RF model on the switches and the cascode
+----------------------------------------
+
+S_in, S_hg and M2 first used the plain MOS model. With rfmode=1, which adds the gate and substrate networks,
+the high-gain S21 fell 0.7 dB, NF rose 0.4 dB and S11 rose 1.7 dB on the schematic, and ss_hot fell to
+10.6 dB. The tank was retuned for gain (next note). The extracted core simulates the RF devices finger by
+finger and gives less loss than the schematic, so the schematic figures are the pessimistic ones.
+
+Tank retuned for the corners and the drawn wiring
+-------------------------------------------------
+
+At 1.2 nH the tank's parallel loss is 500 ohm, and the tap loads it to a Q near 3. A larger Lt at the same
+loaded Q raises the load resistance, so S21 rises at every corner while the band's sensitivity to the
+capacitor corners stays. Lt is now 2.1 nH, with C1 and C2 near 0.45 pF, and Le went from 0.133 to 0.16 nH
+(Lb from 1.77 to 1.6 nH), which gave 1.5 dB of S11 margin for 0.3 dB of gain. The tap was first sized for
+60 fF of estimated tank wiring. The extracted core has about 35 fF on the tank and 33 fF on the tap, and its
+high-gain S21 peaked at 6.1 GHz at tt. C1 and C2 were then retuned on the extracted core, to 17 and 19 um
+squares, which moved the worst high-gain S21 from 13.2 to 14.8 dB (ss_hot, extracted).
+
+A reference current proportional to absolute temperature was tried on the schematic before the retune. It
+raised S21 at ss_hot by 0.5 dB and lowered it at ss_cold by 1.2 dB, because most of the gain's fall with
+temperature comes from the HBT's fT and the switches' resistance rather than from gm. IREF stays fixed, and
+the fall is carried as margin.
+
+Collector without a DC path
+---------------------------
+
+The modes bench on the extracted core had not finished after 20 minutes at tt, where the schematic takes
+21 s. In low gain and off, Q1 and M2 are both off and Q1's collector had no DC path. On the extracted core,
+where that net couples to the tank, the bias and the tap, the solver then crawled through the low-gain
+interval with no tone present (0 to 560 ns took more than 6 minutes, against 73 s up to 450 ns). A 48 kohm
+rppd from the collector to VSS, which draws 17 uA in high gain, holds the node at 0 V, and the whole run
+takes 2.6 minutes. The node also floated at power-up before.
+
+Transient benches on the extracted core
+---------------------------------------
+
+The extracted core carries each RF transistor finger by finger (124 fingers against 7 instances in the
+schematic) and about 400 wiring capacitors, so a timepoint costs about ten times more than on the schematic.
+vce_hg took 7 minutes at tt and a 1 us modes run would have taken far longer with the tone on throughout.
+The modes bench now gates its tone on for 10 ns either side of each 20 ns READY window, and checks that the
+tone is whole in each window, so the solver takes long steps between them. vce_hg reads its -40 dBm
+reference over 5 to 10 ns, since that tone moves the bias by microvolts, and both transient benches use KLU.
+At tt on the extracted core vce_hg takes 2.6 minutes and modes 2.6 minutes.

@@ -3,8 +3,9 @@ Design review
 
 The plan was read against the specification before any circuit was drawn, by hand calculation from the
 kit's model cards, and each fault found is listed below with the case that shows it. A second reading
-of the plan and the specification added the cases R1 to R4. The last column names the run or test that
-covers the case in the project as it stands, or the part that will cover it once built.
+of the plan and the specification added the cases R1 to R4, and a reading of the first cut, rerun on a
+clean clone and probed with its own decks at tt, added the cases 15 to 19. The last column names the run
+or test that covers the case in the project as it stands, or the part that will cover it once built.
 
 Findings on the plan
 --------------------
@@ -117,17 +118,20 @@ Cases from the second reading
      - Covered by
    * - R1
      - After extraction a single row is run, so most RF limits are never held on the drawn core. Wiring at the
-       drain moves the tank: 0.1 pF more at the tank node lowers S21 at 5.85 GHz from 14.9 to 13.3 dB at tt
-       (``make review-cases``, schematic), more than the 0.4 dB margin of s21_hg at ss_hot.
+       drain moves the tank: on the first cut, 0.1 pF more at the tank node lowered S21 at 5.85 GHz from 14.9
+       to 13.3 dB at tt, more than the 0.4 dB margin of s21_hg at ss_hot. On the retuned tank it lowers S21 at
+       5.85 GHz from 16.5 to 14.2 dB at tt (``make review-cases``, schematic).
      - serious
      - The analog configuration must place the extracted lna_core in lna with its coils and run sparam_hg,
        sparam_lg, noise_hg, vce_hg and power on it, against every transistor limit at its corners.
-     - not built yet: the layout, its configuration and these rows are in signoff/pending
+     - every row of ``signoff run signoff/lna.toml`` runs on the extracted lna_core placed in lna with its
+       coils; ``signoff run signoff/lna_core.toml`` holds s21_hg_drawn at the five corners
    * - R2
      - The tank returns to a VDD with no decoupling, and the benches give VDD no impedance. With 0.5 nH of
-       supply route and no decoupling, S21 at tt falls from 15.6 to 13.6 dB at 5.5 GHz and from 14.9 to
-       11.6 dB at 5.85 GHz, and the tank moves down to peak at 18.9 dB below the band (``make review-cases``,
-       schematic).
+       supply route and no decoupling, the first cut's S21 at tt fell from 15.6 to 13.6 dB at 5.5 GHz and from
+       14.9 to 11.6 dB at 5.85 GHz, and the tank moved down to peak at 18.9 dB below the band. On the retuned
+       tank the band tilts (15.8 to 18.8 dB at 5.15 GHz, 16.5 to 15.5 dB at 5.85 GHz) and the highest gain
+       between 0.5 and 4.5 GHz rises from 13.1 to 18.4 dB (``make review-cases``, schematic).
      - serious
      - 10 pF of MIM from VDD to VSS in lna_core at the supply end of Lt, and 20 pF through 20 ohm that damps
        the route's resonance with it near 2.2 GHz. The port table allows 0.5 nH of supply inductance, and
@@ -147,3 +151,51 @@ Cases from the second reading
        for that long after a write.
      - the bound is stated in the README's port table; its check belongs to the logic bench, not built yet
        (pending)
+
+Findings on the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 15
+     - Compression read before the base bias settles. Whole LNA at tt and 2.5 V, 5.5 GHz tone: the gain over
+       3 to 6 ns against 180 to 200 ns was 15.52 against 14.66 dB at -13 dBm, and VBE fell 25 mV with a
+       time constant near 25 ns (Cin against Rb of 6 kohm). The settled P1dB was near -12.5 dBm, not -9.5 dBm.
+     - serious
+     - Rb is 3 kohm, which halves the time constant (11 ns at tt) and the VBE drop. Every compression, P1dB
+       and VCE figure is read over 70 to 80 ns, after five time constants (13 ns at ss_cold, the slowest).
+     - vce_hg at every corner; ``make sizing`` (time constant and the Cbe sweep); ``make compression``
+       (P1dB at every corner on the extracted core)
+   * - 16
+     - High-gain S21 had 0.44 dB of margin at ss_hot (11.44 dB at 5.85 GHz), and 0.1 pF more at the tank
+       cost 1.5 dB there, so the drawn core's wiring would fail the row.
+     - serious
+     - Lt is 2.1 nH at the same loaded Q, which raises the gain at every corner, and C1 and C2 were retuned
+       on the extracted core. IREF stays fixed, and the gain's fall with temperature is carried as margin.
+     - rows s21_hg and s21_hg_mismatch of lna.toml and s21_hg_drawn of lna_core.toml, on the extracted core
+   * - 17
+     - Power 12.4 mW at tt against 11 mW planned. The replica, its copy and the Vcas stack drew 1.5 of the
+       5.5 mA.
+     - minor
+     - The replica is two emitters at IREF = 0.25 mA (I_C/16), the copy one emitter at half of IREF, and the
+       Vcas stack one emitter and one M2 finger at 0.1 mA.
+     - row power at tt; rows s21_hg_mismatch and nf_hg_mismatch
+   * - 18
+     - S_in and S_hg carried the signal on the plain MOS model, S1 to S4 on rfmode=1.
+     - minor
+     - S_in, S_hg and M2 use rfmode=1, like S1 to S4. On the schematic this cost 0.7 dB of S21 and 0.4 dB of
+       NF at tt.
+     - rows nf_hg and s11_hg
+   * - 19
+     - The off mode's READY was never seen in the modes run, which ended first.
+     - minor
+     - The run lasts 1.02 us and the off window starts when READY rises, so READY is read in all three
+       modes and counted in modes_ok.
+     - rows function_typical and function

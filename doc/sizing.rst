@@ -3,8 +3,9 @@ Sizing of Q1
 
 Q1 is sized by the optimum-current-density method: at the current density of least NFmin, the emitter
 count sets the real part of the optimum source impedance, and Cbe then sets the input capacitance and
-moves Ropt. All figures on this page come from ``make sizing`` (``sizing/q1_sizing.py``), run on the
-schematic, which writes its decks and logs to ``build/sizing/`` and the plot ``doc/sizing.png``. The noise
+moves Ropt. All figures on this page come from one run of ``make sizing`` (``sizing/q1_sizing.py``, 27
+minutes on 4 workers), on the schematic without wire loads, which writes its decks and logs to
+``build/sizing/`` and the plot ``doc/sizing.png``. The noise
 parameters are fitted from ngspice ``.noise`` runs at nine source impedances at 5.5 GHz, with Q1 built from
 units of four emitters (npn13G2, Nx=4) in its cascode under the 160 um sg13_hv M2 of the design, its base
 fed through an ideal bias tee. The source resistor is noiseless and its 290 K share is added by the noise
@@ -44,31 +45,52 @@ Cbe (pF)   NFmin (dB)  Zopt (ohm)
 =========  ==========  ===========
 
 Cbe hardly moves NFmin, so the 50 ohm noise match is reached with 32 emitters and 0.15 pF, and the power
-match (Lb and Le) then lies close to it. The whole LNA was run against Cbe, with Lb re-tuned for the least
-worst S11 over the band at each step and Le and the tank held:
+match (Lb and Le) then lies close to it. The whole LNA (Le = 0.16 nH, Lt = 2.1 nH, the tank of the drawn
+core) was run against Cbe, with Lb re-tuned for the least worst S11 over the band at each step and Le and
+the tank held:
 
-=========  =======  =======  =======  ======  =================  ===========  ===========
-Cbe (pF)   Lb (nH)  S11      S21      NF      compression at     P1dB tt      P1dB ss_cold
-                    (dB)     (dB)     (dB)    -22 dBm, ss_cold   (dBm)        (dBm)
-=========  =======  =======  =======  ======  =================  ===========  ===========
-0          2.01     -17.1    15.9     1.80    0.10 dB            -10.7        -10.6
-0.10       1.85     -14.7    15.2     1.71    0.08 dB            -9.7         -9.8
-0.15       1.77     -13.6    14.9     1.70    0.08 dB            -9.5         -9.6
-0.22       1.69     -12.4    14.4     1.73    0.07 dB            -9.2         -9.3
-0.29       1.60     -11.3    13.9     1.80    0.06 dB            -8.8         -9.0
-0.38       1.52     -10.3    13.4     1.92    0.02 dB            -8.4         -8.7
-=========  =======  =======  =======  ======  =================  ===========  ===========
+=========  =======  =======  =======  ======  =================  ===========  ===========  ===========
+Cbe (pF)   Lb (nH)  S11      S21      NF      compression at     P1dB tt      P1dB         P1dB
+                    (dB)     (dB)     (dB)    -22 dBm, ss_cold   (dBm)        ss_cold      ff_cold
+                                                                              (dBm)        (dBm)
+=========  =======  =======  =======  ======  =================  ===========  ===========  ===========
+0          1.84     -15.0    17.0     2.19    0.10 dB            -12.1        -12.5        -11.3
+0.10       1.65     -13.2    16.2     2.07    0.09 dB            -11.3        -12.2        -10.3
+0.15       1.57     -12.4    15.8     2.05    0.09 dB            -10.8        -12.0        -9.9
+0.22       1.48     -11.5    15.4     2.06    0.08 dB            -10.0        -11.6        -9.5
+0.29       1.39     -10.6    14.9     2.11    0.08 dB            -9.8         -11.2        -9.2
+0.38       1.30     -9.8     14.3     2.22    0.07 dB            -9.6         -10.7        -8.9
+=========  =======  =======  =======  ======  =================  ===========  ===========  ===========
 
-S11, S21 and NF are at the typical corner. P1dB at ff_cold lies 0.5 to 0.9 dB above the typical figure.
+S11, S21 and NF are at the typical corner, worst over the band, with S_in, S_hg and M2 on the RF MOS
+model. The compression and P1dB figures come from transients of the whole LNA at 5.5 GHz, read over 70 to
+80 ns after the tone starts. Under a large tone the rectified base current of Q1 lowers VBE through Rb
+while Cin holds the far side of Rb, so the bias settles with the time constant of Rb against Cin. The
+sizing run measures it at -13 dBm:
+
+=========  ======================  =============
+Corner     fall of VBE past 4 ns   time constant
+=========  ======================  =============
+tt         4.1 mV                  11.2 ns
+ss_cold    3.9 mV                  13.1 ns
+ss_hot     5.3 mV                  10.4 ns
+ff_cold    1.4 mV                  10.9 ns
+ff_hot     3.0 mV                  9.9 ns
+=========  ======================  =============
+
+70 ns is more than five time constants at every corner. With the first cut's 6 kohm Rb the time constant
+was near 25 ns and the fall 25 mV, and figures read 3 to 6 ns after the tone started were about 3 dB
+optimistic in P1dB. Rb is now 3 kohm.
 
 Choice
 ------
 
-32 emitters (eight units) at 4 mA, Cbe = 0.15 pF (MIM of 10 x 10 um), Lb = 1.77 nH, Le = 0.133 nH.
+32 emitters (eight units) at 4 mA, Cbe = 0.15 pF (MIM of 10 x 10 um), Le = 0.16 nH. Lb is 1.6 nH in
+cells/lna.sp, close to the 1.57 nH of the sweep, which tunes on the schematic without wiring.
 
 The 32-emitter Q1 already loads its input with the Miller share of its collector capacitance, so the
-input P1dB is -10.6 dBm at ss_cold with no Cbe at all, 8.4 dB above the -19 dBm that a 3 dB margin over
-the specification's -22 dBm asks for at the cold corners. The least Cbe that keeps that margin is
-therefore zero, and Cbe is chosen for the noise match instead. At 0.15 pF Ropt of the stage is 53 ohm and the LNA's NF at
-50 ohm is at its least over the sweep. The compression figures are from 6 ns transients of the whole LNA
-at 5.5 GHz, read over the last 3 ns, so a bias shift slower than that is not in them.
+settled input P1dB is -12.5 dBm at ss_cold with no Cbe at all, 6.5 dB above the -19 dBm that a 3 dB margin
+over the specification's -22 dBm asks for at the cold corners. The least Cbe that keeps that margin is
+therefore zero, and Cbe is chosen for the noise match instead. At 0.15 pF Ropt of the stage is 53 ohm and
+the LNA's NF at 50 ohm is at its least over the sweep. ``make compression`` gives the
+settled P1dB of the extracted core at every corner (README).

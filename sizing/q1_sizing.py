@@ -28,7 +28,9 @@ WORKERS = int(os.environ.get("SIZING_WORKERS", "4"))
 CORNERS = {
     "tt": dict(process="tt", passive="typ", temp=27, vdd=2.5, vdd_lv=1.2),
     "ss_cold": dict(process="ss", passive="wcs", temp=-40, vdd=2.25, vdd_lv=1.08),
+    "ss_hot": dict(process="ss", passive="wcs", temp=85, vdd=2.25, vdd_lv=1.08),
     "ff_cold": dict(process="ff", passive="bcs", temp=-40, vdd=2.75, vdd_lv=1.32),
+    "ff_hot": dict(process="ff", passive="bcs", temp=85, vdd=2.75, vdd_lv=1.32),
 }
 
 # source impedances for the noise-parameter fit, ohm
@@ -162,7 +164,7 @@ def lna_cells(folder, cbe_side_um, base_nh):
                          ("lna", r"xlb base_in base coil l=\S+( .*)?", lambda match: f"xlb base_in base coil l={base_nh}n")])
 
 
-FIXTURE = f""".param iref_current=0.5m
+FIXTURE = f""".param iref_current=0.25m
 .include {ROOT}/benches/supplies.sp
 xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
 vcore core_source 0 {{vdd_lv}}
@@ -230,26 +232,54 @@ print density
     return 10 * math.log10(noise_factor(density, 50.0, noiseless_source=True))
 
 
-def lna_tone(folder, corner, dbm):
+# the tone's rectified base current lowers vbe through rb, so tones are read after
+# five time constants of the base bias (bias_settling gives them)
+SETTLED = (70e-9, 80e-9)
+
+
+def lna_tone(folder, corner, dbm, stop=SETTLED[1], probe_vbe=False):
     peak = 2 * math.sqrt(2 * 50 * 10 ** ((dbm - 30) / 10))
+    columns = "v(tone) v(rfout)" + " v(vbe)" * probe_vbe
     deck = f"""lna tone {dbm} dBm\n{header(corner)}.include {folder}/cells.sp\n{FIXTURE}
 vtone tone 0 dc 0 sin(0 {peak} {FREQUENCY})
 rsource tone rfin 50
 rload rfout 0 50
-.options method=gear reltol=1e-4
+bvbe vbe 0 v=v(xdut.base)-v(xdut.emit)
+.options method=gear reltol=1e-4 klu
 .control
-save v(tone) v(rfout)
-tran 2p 6n 0 2p
+save {columns}
+tran 2p {stop} 0 4p
 set wr_singlescale
 set wr_vecnames
-wrdata tone.txt v(tone) v(rfout)
+wrdata tone.txt {columns}
 .endc
 .end
 """
     place = folder / f"{corner}_{dbm:g}"
     ngspice(place, "tone", deck)
-    waves = read_waves(place / "tone.txt", ["time", "v(tone)", "v(rfout)"])
-    return [tone_amplitude(waves["time"], waves[name], FREQUENCY, 3e-9, 6e-9) for name in ("v(tone)", "v(rfout)")]
+    return read_waves(place / "tone.txt", ["time", *columns.split()])
+
+
+def tone_amplitudes(folder, corner, dbm):
+    waves = lna_tone(folder, corner, dbm)
+    return [tone_amplitude(waves["time"], waves[name], FREQUENCY, *SETTLED) for name in ("v(tone)", "v(rfout)")]
+
+
+def bias_settling(corner, dbm=-13):
+    """Time constant of the mean vbe of q1 after a tone starts, from an exponential fit past the first 4 ns."""
+    from scipy.optimize import curve_fit
+
+    folder = BUILD / "settling"
+    write_cells(folder)
+    waves = lna_tone(folder, corner, dbm, stop=120e-9, probe_vbe=True)
+    period = 1 / FREQUENCY
+    starts = np.arange(4e-9, 120e-9 - 11 * period, 11 * period)
+    times = starts + 5.5 * period
+    means = np.array([np.mean(np.interp(np.linspace(start, start + 11 * period, 220, endpoint=False), waves["time"], waves["v(vbe)"]))
+                      for start in starts])
+    (step, tau, final), _ = curve_fit(lambda t, a, b, c: a * np.exp(-(t - times[0]) / b) + c, times, means,
+                                      p0=(means[0] - means[-1], 15e-9, means[-1]))
+    return dict(corner=corner, tau_ns=tau * 1e9, drop_mv=step * 1e3)
 
 
 LEVELS = [-40, -22, -19, -16, -13, -10, -7]
@@ -263,7 +293,7 @@ def cbe_point(cbe_side_um):
     result = dict(cbe_side_um=cbe_side_um, cbe_pf=cbe_side_um**2 * 1.5e-3, lb_nh=base_nh, s11_db=s11, s21_db=s21,
                   nf_db=lna_noise(folder))
     for corner in ("tt", "ss_cold", "ff_cold"):
-        tones = [lna_tone(folder, corner, level) for level in LEVELS]
+        tones = [tone_amplitudes(folder, corner, level) for level in LEVELS]
         result[f"compression_{corner}_db"] = gain_compression_db(*tones[0], *tones[1])
         output_dbm = [10 * math.log10((output**2) / 100 / 1e-3) for _, output in tones]
         try:
@@ -323,6 +353,7 @@ def main():
         density = list(pool.map(stage_point, [8] * 5 + [16] * 5, [2e-3, 3e-3, 4e-3, 6e-3, 8e-3] * 2))
         with_cbe = list(pool.map(stage_point, [8] * 6, [4e-3] * 6, [0, 0.1e-12, 0.15e-12, 0.22e-12, 0.3e-12, 0.4e-12]))
         cbe_rows = list(pool.map(cbe_point, [0, 8, 10, 12, 14, 16]))
+        settling = list(pool.map(bias_settling, list(CORNERS)))
 
     print("Q1 stage at 5.5 GHz, tt (schematic)")
     print("emitters  I_C mA  Cbe pF  NFmin dB  Rn ohm  Zopt ohm")
@@ -336,6 +367,10 @@ def main():
         print(f"{row['cbe_pf']:6.2f}  {row['lb_nh']:5.2f}  {row['s11_db']:6.1f}  {row['s21_db']:6.1f}  {row['nf_db']:5.2f}  "
               f"{row['compression_tt_db']:6.2f}  {row['compression_ss_cold_db']:11.2f}  {row['compression_ff_cold_db']:11.2f}  "
               f"{row['p1db_tt_dbm']:8.1f}  {row['p1db_ss_cold_dbm']:12.1f}  {row['p1db_ff_cold_dbm']:12.1f}")
+    print()
+    print("base bias after a -13 dBm tone at 5.5 GHz starts (schematic): fall of the mean vbe past 4 ns and its time constant")
+    for row in settling:
+        print(f"{row['corner']:8s}  {row['drop_mv']:5.1f} mV  {row['tau_ns']:5.1f} ns")
     plot(stage, with_cbe, cbe_rows, ROOT / "doc" / "sizing.png")
 
 

@@ -13,8 +13,8 @@ BUILD = ROOT / "build" / "review_cases"
 
 VARIANTS = {
     "as designed": [],
-    "0.1 pF more at the tank node": [("lna_amp", r"xw_tank tank vss cparasitic c=(\S+)f", lambda match: f"xw_tank tank vss cparasitic c={float(match[1]) + 100:g}f")],
-    "no vdd decoupling": [("lna_core", r"x(dec_vdd|damp_c|damp_r) .*", lambda match: "")],
+    "0.1 pF more at the tank node": [("lna_amp", r"xc2 tap vss cap_cmim .*", lambda match: f"{match[0]}\nxw_extra tank vss cparasitic c=100f")],
+    "no vdd decoupling": [("lna_core", r"x(dec_vdd|damp_c|damp_r)\d* .*", lambda match: "")],
 }
 
 

@@ -21,7 +21,7 @@ def figures(stdout):
 
 
 def write_tone(path, source_peak, output_peak):
-    time = np.linspace(0, 6e-9, 3001)
+    time = np.linspace(0, 80e-9, 40001)
     tone = source_peak * np.sin(2 * np.pi * TONE_HZ * time)
     output = output_peak * np.sin(2 * np.pi * TONE_HZ * time + 0.7)
     np.savetxt(path, np.column_stack([time, tone, output]), header="time v(tone) v(rfout)", comments="")
@@ -44,6 +44,15 @@ def test_vce_expansion_reads_negative(tmp_path):
     assert values["compression_22dbm_db"] == pytest.approx(20 * np.log10(1 / 1.1), abs=0.01)
 
 
+def test_vce_large_tone_read_before_settling_fails(tmp_path):
+    write_tone(tmp_path / "small.txt", 0.006325, 0.0632)
+    np.savetxt(tmp_path / "large.txt", np.loadtxt(tmp_path / "small.txt", skiprows=1)[:3001],
+               header="time v(tone) v(rfout)", comments="")
+    result = run_script("vce_hg.py", tmp_path)
+    assert result.returncode != 0
+    assert "outside the data" in result.stderr
+
+
 def test_vce_missing_run(tmp_path):
     write_tone(tmp_path / "small.txt", 0.006325, 0.0632)
     result = run_script("vce_hg.py", tmp_path)
@@ -60,18 +69,20 @@ def step(time, edges):
     return level
 
 
-def write_modes(path, gains_db):
-    time = np.arange(0, 800e-9, 10e-12)
+def write_modes(path, gains_db, off_ready=True, tone_stops=None):
+    time = np.arange(0, 1020e-9, 10e-12)
     core_on = 1.2 * step(time, [(130e-9, 1), (430e-9, 0)])
     byp_on = 1.2 * step(time, [(455e-9, 1), (750e-9, 0)])
-    ready = 1.2 * step(time, [(330e-9, 1), (430e-9, 0), (655e-9, 1), (750e-9, 0)])
+    ready = 1.2 * step(time, [(330e-9, 1), (430e-9, 0), (655e-9, 1), (750e-9, 0)] + [(975e-9, 1)] * off_ready)
     tone = 0.02 * np.sin(2 * np.pi * TONE_HZ * time)
+    if tone_stops is not None:
+        tone[time > tone_stops] = 0
     factor = np.full_like(time, 10 ** (gains_db["off"] / 20) / 2)
     factor[(time >= 130e-9) & (time < 430e-9)] = 10 ** (gains_db["hg"] / 20) / 2
     factor[(time >= 455e-9) & (time < 750e-9)] = 10 ** (gains_db["lg"] / 20) / 2
     table = np.column_stack([time, tone, factor * tone, ready, core_on, byp_on, np.full_like(time, 1.2),
                              np.full_like(time, 1e-6)])
-    names = "time v(tone) v(rfout) v(ready) v(core_on) v(byp_on) v(vdd_lv) v(xdut.xcore.xamp.tap)"
+    names = "time v(tone) v(rfout) v(ready) v(core_on) v(byp_on) v(vdd_lv) v(xdut.xcore.tap)"
     np.savetxt(path, table, header=names, comments="")
 
 
@@ -83,7 +94,7 @@ def test_modes_windows(tmp_path):
     assert values["gain_hg_db"] == pytest.approx(15.0, abs=0.02)
     assert values["gain_lg_db"] == pytest.approx(-3.0, abs=0.02)
     assert values["gain_off_db"] == pytest.approx(-30.0, abs=0.05)
-    assert values["ready_hg"] == 1 and values["ready_lg"] == 1 and values["ready_off"] == 0
+    assert values["ready_hg"] == 1 and values["ready_lg"] == 1 and values["ready_off"] == 1
     assert values["v_tap_before_hg"] == pytest.approx(1e-6, rel=1e-3)
     assert values["modes_ok"] == 3
 
@@ -92,6 +103,20 @@ def test_modes_low_gain_above_window(tmp_path):
     write_modes(tmp_path / "modes.txt", {"hg": 15.0, "lg": 1.0, "off": -30.0})
     values = figures(run_script("modes.py", tmp_path).stdout)
     assert values["modes_ok"] == 2
+
+
+def test_modes_off_without_ready(tmp_path):
+    write_modes(tmp_path / "modes.txt", {"hg": 15.0, "lg": -3.0, "off": -30.0}, off_ready=False)
+    result = run_script("modes.py", tmp_path)
+    assert result.returncode != 0
+    assert "READY rising in off" in result.stderr
+
+
+def test_modes_tone_cut_in_a_window(tmp_path):
+    write_modes(tmp_path / "modes.txt", {"hg": 15.0, "lg": -3.0, "off": -30.0}, tone_stops=340e-9)
+    result = run_script("modes.py", tmp_path)
+    assert result.returncode != 0
+    assert "not whole" in result.stderr
 
 
 def test_modes_garbled(tmp_path):
