@@ -56,11 +56,11 @@ compression and the input P1dB at each corner's own supply.
 
 | Corner | Compression at -22 dBm, vce_hg, 2.75 V | Gain, make compression | Compression at -22 dBm, make compression | Input P1dB, make compression |
 |---|---|---|---|---|
-| tt | VCE_TT | 17.73 dB | 0.08 dB | -10.8 dBm |
-| ss_cold | VCE_SS_COLD | 18.39 dB | 0.09 dB | -13.2 dBm |
-| ss_hot | VCE_SS_HOT | 15.62 dB | 0.13 dB | -12.7 dBm |
-| ff_cold | VCE_FF_COLD | 19.25 dB | 0.04 dB | -9.9 dBm |
-| ff_hot | VCE_FF_HOT | 16.57 dB | 0.03 dB | -9.3 dBm |
+| tt | 0.08 dB | 17.73 dB | 0.08 dB | -10.8 dBm |
+| ss_cold | 0.08 dB | 18.39 dB | 0.09 dB | -13.2 dBm |
+| ss_hot | 0.12 dB | 15.62 dB | 0.13 dB | -12.7 dBm |
+| ff_cold | 0.04 dB | 19.25 dB | 0.04 dB | -9.9 dBm |
+| ff_hot | 0.03 dB | 16.57 dB | 0.03 dB | -9.3 dBm |
 
 The specification's P1dB rows are held on the Verilog-A model, which is not built yet. On transistors the
 settled P1dB lies 8.8 dB or more above the high-gain limit of -22 dBm.
@@ -130,8 +130,8 @@ Only a last line of SIGNOFF PASS is signed off. lna_core ends SIGNOFF PASS and l
 because the rows and parts in `signoff/pending` are not built yet.
 
 CI (`.ci/run`) runs `make venv` and `make test` on a clean clone with an empty HOME. On a clean clone of
-this state it took CI_TIME of wall time on 8 cores, ending SIGNOFF OPEN for lna and SIGNOFF PASS for
-lna_core.
+this state it took 479 s of wall time on 8 cores (45 CPU minutes), ending SIGNOFF OPEN for lna and SIGNOFF
+PASS for lna_core.
 
 ## Contents
 
