@@ -24,8 +24,8 @@ Findings on the plan
        input P1dB falls near -31 dBm. More collector current does not help.
      - serious
      - Cbe across base and emitter, chosen by the sizing bench from measured NF and compression. The 32-emitter
-       Q1 with the Miller capacitance of its cascode keeps P1dB between -10.7 and -7.6 dBm at tt, ss_cold and
-       ff_cold over every Cbe swept, so Cbe is set by the noise match instead (0.15 pF).
+       Q1 with the Miller capacitance of its cascode keeps the settled P1dB between -12.5 and -8.9 dBm at tt,
+       ss_cold and ff_cold over every Cbe swept, so Cbe is set by the noise match instead (0.15 pF).
      - ``make sizing`` (doc/sizing.rst); vce_hg prints the compression at -22 dBm at every corner; row p1db_hg
        once the model is built
    * - 2
@@ -55,7 +55,8 @@ Findings on the plan
    * - 6
      - Lb loss at Q = 12 and Rb of 3 kohm at the Q1 base cost 1.3 to 1.6 dB of NF.
      - minor
-     - Rb of 6 kohm joins at the Cin side of Lb, and the NF budget is taken from simulation.
+     - Rb joins at the Cin side of Lb (6 kohm in the first cut, 3 kohm since finding 15), and the NF budget is
+       taken from simulation.
      - rows nf_hg and nf_hg_mismatch; the sizing record
    * - 7
      - ngspice evaluates resistor noise at the circuit temperature, so a 50 ohm source reads 358 K at 85 C and
@@ -90,8 +91,8 @@ Findings on the plan
    * - 12
      - The Le model's series loss lifts the Q1 emitter above the replica's and lowers I_C by about 12%.
      - minor
-     - The replica emitter carries 8 x R_dc(Le). Base current of Q1 is drawn from the replica node and is
-       carried in the S21 budget.
+     - The replica emitter carries N x R_dc(Le), N being the mirror ratio (16 since finding 17). Base current
+       of Q1 is drawn from the replica node and is carried in the S21 budget.
      - power prints I_C; row s21_hg at the wcs corners
    * - 13
      - Planted faults rerun their rows at five corners and cost about 30 CPU minutes, not 15.
