@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv rtl layout layout-png typical curves test pytest signoff pending sizing compression review-cases clean
+.PHONY: all venv rtl logic flow model layout layout-png typical curves datasheet test pytest signoff pending sizing compression sweeps crossed review-cases clean
 
 all: typical
 
@@ -23,6 +23,21 @@ rtl: build/rtl/lna_ctrl.vvp
 build/rtl/lna_ctrl.vvp: rtl/lna_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# self-checking bench and reset test of lna_ctrl
+logic:
+	benches/logic/run.sh
+
+# lna_ctrl through the stock OpenROAD flow, under build/flow
+flow:
+	flow/flow.sh
+
+# verilog-a model of both gain ranges
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn core
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -45,12 +60,17 @@ typical: venv rtl layout
 curves: typical
 	$(PYTHON) doc/curves.py
 
+# doc/datasheet.rst and its curves from a whole signoff run and make sweeps
+RUN ?= $(shell git describe --always --dirty)
+datasheet: venv
+	$(PYTHON) doc/datasheet.py --run $(RUN)
+
 test: pytest signoff pending
 
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff: venv rtl layout
+signoff: venv rtl model layout
 	@for config in $(CONFIGS); do \
 		signoff run $$config || exit 1; \
 	done
@@ -66,6 +86,15 @@ sizing: venv
 compression: venv layout
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) sizing/compression.py
+
+# model compression and iip3 over the band at every corner, transistor p1db at tt
+sweeps: venv layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) sizing/sweeps.py
+
+# short benches at corners that cross the locked ones
+crossed: venv layout
+	$(PYTHON) sizing/crossed_corners.py
 
 # cases r1 and r2 of doc/design_review.rst
 review-cases: venv

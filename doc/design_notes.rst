@@ -133,3 +133,34 @@ The modes bench now gates its tone on for 10 ns either side of each 20 ns READY 
 tone is whole in each window, so the solver takes long steps between them. vce_hg reads its -40 dBm
 reference over 5 to 10 ns, since that tone moves the bias by microvolts, and both transient benches use KLU.
 At tt on the extracted core vce_hg takes 2.6 minutes and modes 2.6 minutes.
+
+Two-tone runs of the model bench
+--------------------------------
+
+The first high-gain two-tone deck drove -20 dBm a tone and ran 80 ns, to read the products after the base
+bias settles. On the extracted core at tt it had not finished after 9 minutes, because the solver cut its
+steps below the 5 ps limit to hold the larger swing. At -26 dBm a tone, which still moves the tones' gain by
+more than the 0.01 dB the sign of c3 needs, and with a 5 ns read window (tones 200 MHz apart), the run takes
+5.6 minutes. In low gain Q1 draws no current, and each timepoint costs as much as in high gain, so the
+low-gain runs are kept short (12 and 7 ns, about 1.5 minutes). The bench takes about 8 CPU minutes a corner,
+twice the plan's estimate.
+
+Circuit fault on the model
+--------------------------
+
+The circuit fault must move a figure of the model out of its limit. Every cell inside lna_core is simulated
+from its extraction, so a patch to its schematic alone changes nothing in signoff/lna.toml, and the fault
+patches cells/lna.sp, which places the coils. The model's rows hold wide margins against the slips tried
+there. Le at a tenth of its value left the model's P1dB at -16.3 dBm (tt, extracted), and the tap capacitors
+at the wrong size moved S21 but the fit followed within 0.05 dB at 5.5 GHz (ss_cold, schematic). The tank
+coil returned to VDD_LV instead of VDD leaves the cascode almost no drain headroom. On the extracted core it
+moved model_s21 to 0.53 dB and the model's P1dB to -21.1 dBm at ss_cold, and to 0.33 dB and -21.5 dBm at tt,
+so the fault is caught at ss_cold only. On the schematic the same slip gave 0.45 dB at ss_cold and 0.24 dB
+at ss_hot, so its catch depends on the extracted wiring.
+
+A sweep killed by a time-out
+----------------------------
+
+The first ``make sweeps`` stopped when one high-gain transistor point at -7 dBm ran past the 20 minutes that
+the sizing scripts allowed each ngspice run, while the machine ran three other jobs. The sizing scripts no
+longer time their runs, so a slow run only delays the sweep.

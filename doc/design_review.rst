@@ -27,7 +27,7 @@ Findings on the plan
        Q1 with the Miller capacitance of its cascode keeps the settled P1dB between -12.5 and -8.9 dBm at tt,
        ss_cold and ff_cold over every Cbe swept, so Cbe is set by the noise match instead (0.15 pF).
      - ``make sizing`` (doc/sizing.rst); vce_hg prints the compression at -22 dBm at every corner; row p1db_hg
-       once the model is built
+       on the model
    * - 2
      - Low gain and off: the off core's input branch is a lossy series resonance on RFIN, so S11 in low gain
        reaches -7 dB and S21 drops 3 to 14 dB.
@@ -46,12 +46,12 @@ Findings on the plan
      - serious
      - The low-gain block of the model carries its own cubic term from a two-tone run of the whole LNA. The
        P1dB code is tested on a known cubic (P1dB = IIP3 - 9.6 dB).
-     - tests/test_tone.py; row p1db_lg once the model is built (pending)
+     - tests/test_tone.py; row p1db_lg, from the low-gain block's own two-tone fit (benches/two_tone_lg.sp)
    * - 5
      - A low-gain model fitted on the attenuator alone misses the off core and open switches (1.1 to 1.9 dB).
      - serious
      - Both model blocks are fitted on the whole LNA in their range.
-     - row model_s21 once the model is built (pending)
+     - row model_s21; the model bench fits each block on the whole lna in its range
    * - 6
      - Lb loss at Q = 12 and Rb of 3 kohm at the Q1 base cost 1.3 to 1.6 dB of NF.
      - minor
@@ -77,7 +77,7 @@ Findings on the plan
      - minor
      - Both pins sampled as one word, a mode accepted after two equal samples and read again before the new
        control rises.
-     - modes bench runs each transition once; the self-checking logic bench (pending) holds the one-write cases
+     - modes bench runs each transition once; row logic_bench holds the one-write cases (benches/logic)
    * - 10
      - The tap floats while S_hg is open and dumps charge into the mixer on the first entry to high gain.
      - minor
@@ -87,7 +87,7 @@ Findings on the plan
      - READY never rises in low gain when it counts from CORE_ON only.
      - minor
      - READY falls on every change and rises a fixed count after CORE_ON or BYP_ON.
-     - modes prints READY in each window; logic bench (pending)
+     - modes prints READY in each window; row logic_bench checks READY in every mode
    * - 12
      - The Le model's series loss lifts the Q1 emitter above the replica's and lowers I_C by about 12%.
      - minor
@@ -144,14 +144,14 @@ Cases from the second reading
      - Both model blocks must carry noise sources fitted from .noise runs of the whole LNA in each range at the
        same corner, with a low-gain noise bench beside noise_hg, and the model bench prints the model's NF
        beside the transistors'.
-     - not built yet: the model is in signoff/pending with this rule
+     - the model bench prints nf_model_hg_db and nf_model_lg_db beside the transistors' figures at every
+       corner (benches/noise_lg.sp is the low-gain deck)
    * - R4
      - READY stays high for the old mode after a pin changes, for the synchroniser and the two equal samples.
      - minor
      - The port table gives the largest number of clocks from a pin change to READY falling; READY is ignored
        for that long after a write.
-     - the bound is stated in the README's port table; its check belongs to the logic bench, not built yet
-       (pending)
+     - the bound is stated in the README's port table and held by row logic_bench
 
 Findings on the first cut
 -------------------------

@@ -1,98 +1,46 @@
+import warnings
 from pathlib import Path
 
 import numpy as np
 import skrf
+from skrf.frequency import InvalidFrequencyWarning
 
 from measure import MeasurementError
 from measure.worst import worst
-
-FREQUENCY_UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
-OPTION_LINE = "# Hz S RI R 50"
 
 # wrs2p prints seven significant digits
 EDGE_TOLERANCE = 1e-6
 
 
-def parse_options(path, number, text):
-    tokens = text[1:].lower().split()
-    unit = None
-    z0 = None
-    seen = set()
-    index = 0
-    while index < len(tokens):
-        token = tokens[index]
-        if token in FREQUENCY_UNITS:
-            unit = FREQUENCY_UNITS[token]
-        elif token in ("s", "ri"):
-            seen.add(token)
-        elif token == "r" and index + 1 < len(tokens):
-            index += 1
-            try:
-                z0 = float(tokens[index])
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: reference {tokens[index]!r} is not a number") from None
-        else:
-            raise MeasurementError(f"{path}:{number}: option {token!r} is not read, expected {OPTION_LINE!r}")
-        index += 1
-
-    if unit is None or z0 is None or seen != {"s", "ri"}:
-        raise MeasurementError(f"{path}:{number}: option line {text!r} is incomplete, expected {OPTION_LINE!r}")
-    if z0 <= 0:
-        raise MeasurementError(f"{path}:{number}: reference impedance {z0} ohm is not positive")
-    return unit, z0
-
-
 def read_touchstone(path):
-    """Read a 2-port Touchstone file in RI format, as ngspice's wrs2p writes it."""
+    """A 2-port Touchstone file as ngspice's wrs2p writes it, read by scikit-rf."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
-
-    options = None
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        text = line.split("!", 1)[0].strip()
-        if not text:
-            continue
-
-        if text.startswith("#"):
-            if options is not None:
-                raise MeasurementError(f"{path}:{number}: a second option line")
-            options = parse_options(path, number, text)
-            continue
-        if options is None:
-            raise MeasurementError(f"{path}:{number}: data before the option line")
-
-        fields = text.split()
-        if len(fields) != 9:
-            raise MeasurementError(f"{path}:{number}: expected 9 numbers on a line, found {len(fields)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: {text!r} is not a line of numbers") from None
-
-    if options is None and not rows:
+    if not path.read_text(errors="replace").strip():
         raise MeasurementError(f"{path}: the file holds no data")
-    if not rows:
+
+    # the frequency order is checked below
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", InvalidFrequencyWarning)
+            network = skrf.Network(path)
+    except (ValueError, IndexError, EOFError) as error:
+        raise MeasurementError(f"{path}: not a readable Touchstone file ({str(error).strip()})") from None
+
+    if network.nports != 2:
+        raise MeasurementError(f"{path}: {network.nports} ports, expected 2")
+    if len(network.f) == 0:
         raise MeasurementError(f"{path}: the file holds an option line and no data")
 
-    unit, z0 = options
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: a value is not finite")
-    frequency = data[:, 0] * unit
-    if np.any(np.diff(frequency) <= 0):
+    # version 1 files start noise data where the frequency first falls, and wrs2p writes none
+    if network.noisy or np.any(np.diff(network.f) <= 0):
         raise MeasurementError(f"{path}: frequencies do not rise from line to line")
-
-    # columns run S11, S21, S12, S22
-    values = data[:, 1::2] + 1j * data[:, 2::2]
-    s = np.empty((len(frequency), 2, 2), dtype=complex)
-    s[:, 0, 0] = values[:, 0]
-    s[:, 1, 0] = values[:, 1]
-    s[:, 0, 1] = values[:, 2]
-    s[:, 1, 1] = values[:, 3]
-
-    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=z0, name=path.stem)
+    if not np.all(np.isfinite(network.s)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    if np.any(np.real(network.z0) <= 0):
+        raise MeasurementError(f"{path}: reference impedance {network.z0[0, 0].real:g} ohm is not positive")
+    return network
 
 
 def check_coverage(frequency, start, stop):
@@ -136,15 +84,14 @@ def worst_s22_db(network, start, stop):
 
 def rollett(network):
     """Rollett K and |delta| at every frequency of the network."""
-    s11 = network.s[:, 0, 0]
-    s12 = network.s[:, 0, 1]
-    s21 = network.s[:, 1, 0]
-    s22 = network.s[:, 1, 1]
-    delta = np.abs(s11 * s22 - s12 * s21)
+    s = network.s
+    delta = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+    k = network.stability
 
-    # zero reverse transmission gives an infinite K, signed by the numerator
-    with np.errstate(divide="ignore", invalid="ignore"):
-        k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta**2) / (2 * np.abs(s12 * s21))
+    # scikit-rf gives +inf wherever S12 S21 is zero, so a unilateral stage with |S11| > 1 would read stable
+    unilateral = np.abs(s[:, 0, 1] * s[:, 1, 0]) == 0
+    numerator = 1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + delta**2
+    k = np.where(unilateral & (numerator < 0), -np.inf, k)
     return k, delta
 
 

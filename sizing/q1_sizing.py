@@ -63,7 +63,7 @@ def ngspice(folder, name, deck):
     (folder / f"{name}.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=environment, timeout=1200)
+                          env=environment)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^(Error|.*Timestep too small)", done.stdout + done.stderr):
         raise RuntimeError(f"ngspice failed in {folder}/{name}.log")

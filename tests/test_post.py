@@ -32,7 +32,7 @@ def test_sparam_cut_file(tmp_path):
     write_touchstone(tmp_path / "wide.s2p", [0.1e9, 10e9, 20e9])
     result = run_post("sparam", str(tmp_path))
     assert result.returncode != 0
-    assert "expected 9 numbers" in result.stderr
+    assert "not a readable Touchstone file" in result.stderr
 
 
 def test_sparam_band_not_covered(tmp_path):

@@ -98,14 +98,18 @@ def test_empty_touchstone(tmp_path):
 
 
 def test_cut_touchstone():
-    with pytest.raises(MeasurementError, match="cut_line.s2p:9: expected 9 numbers"):
+    with pytest.raises(MeasurementError, match="cut_line.s2p: not a readable Touchstone file"):
         sparam.read_touchstone(CASES / "cut_line.s2p")
 
 
 def test_garbled_touchstone(tmp_path):
     path = tmp_path / "band.s2p"
-    path.write_text("# GHz S MA R 50\n5.5 0.1 0 0.5 0 0.5 0 0.1 0\n")
-    with pytest.raises(MeasurementError, match="option"):
+    path.write_text("# Hz S XY R 50\n5.5e9 0.1 0 0.5 0 0.5 0 0.1 0\n")
+    with pytest.raises(MeasurementError, match="not a readable Touchstone file"):
+        sparam.read_touchstone(path)
+
+    path.write_text("# Hz S RI R 50\n5.5e9 0.1 0 0.5 0 zero 0 0.1 0\n")
+    with pytest.raises(MeasurementError, match="not a readable Touchstone file"):
         sparam.read_touchstone(path)
 
     path.write_text("# Hz S RI R 50\n5.5e9 0.1 0 0.5 0 0.5 0 0.1 nan\n")
@@ -115,3 +119,38 @@ def test_garbled_touchstone(tmp_path):
     path.write_text("# Hz S RI R 50\n5.5e9 0.1 0 0.5 0 0.5 0 0.1 0\n5.4e9 0.1 0 0.5 0 0.5 0 0.1 0\n")
     with pytest.raises(MeasurementError, match="do not rise"):
         sparam.read_touchstone(path)
+
+    path.write_text("# Hz S RI R 50\n5.5e9 0.1 0 0.5 0 0.5 0 0.1 0\n5.5e9 0.1 0 0.5 0 0.5 0 0.1 0\n")
+    with pytest.raises(MeasurementError, match="do not rise"):
+        sparam.read_touchstone(path)
+
+    path.write_text("# Hz S RI R 0\n5.5e9 0.1 0 0.5 0 0.5 0 0.1 0\n5.6e9 0.1 0 0.5 0 0.5 0 0.1 0\n")
+    with pytest.raises(MeasurementError, match="not positive"):
+        sparam.read_touchstone(path)
+
+
+def test_magnitude_angle_in_gigahertz(tmp_path):
+    path = tmp_path / "amplifier.s2p"
+    path.write_text(
+        "# GHz S MA R 50\n"
+        " 5.5  0.1 0  4.0 90  0.02 180  0.3 -90\n"
+        " 5.6  0.1 0  4.0 90  0.02 180  0.3 -90\n"
+    )
+    amplifier = sparam.read_touchstone(path)
+    assert amplifier.f[0] == pytest.approx(5.5e9)
+    assert amplifier.s[0, 1, 0] == pytest.approx(4.0j)
+    assert amplifier.s[0, 0, 1] == pytest.approx(-0.02)
+    assert amplifier.s[0, 1, 1] == pytest.approx(-0.3j)
+
+
+def test_unilateral_two_port():
+    frequency = [5.0e9, 5.5e9, 6.0e9]
+
+    # no reverse transmission: K is infinite, negative when a port reflects more than it receives
+    stable = network(frequency, 0.5, 4.0, 0.0, 0.5)
+    assert sparam.worst_k(stable, 5.0e9, 6.0e9) == np.inf
+    assert sparam.worst_delta(stable, 5.0e9, 6.0e9) == pytest.approx(0.25)
+
+    unstable = network(frequency, 1.2, 4.0, 0.0, 0.5)
+    assert sparam.worst_k(unstable, 5.0e9, 6.0e9) == -np.inf
+    assert sparam.worst_delta(unstable, 5.0e9, 6.0e9) == pytest.approx(0.6)

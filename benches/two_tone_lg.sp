@@ -1,0 +1,50 @@
+lna tones at 5.4, 5.5 and 5.6 GHz, low gain
+
+.include ../cells/coil.sp
+.include ../cells/lna.sp
+
+.param vdd=2.5 vdd_lv=1.2
+.param iref_current=0.25m
+
+* per-tone peaks: -40 dBm for the small-signal gains, 0 dBm for the two-tone products
+.param small_peak=0.006325
+.param large_peak=0.6325
+.param low_peak=small_peak middle_peak=small_peak high_peak=small_peak
+
+xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
+
+.include supplies.sp
+
+* mode pins through 1 kohm
+vcore core_source 0 0
+vbypass bypass_source 0 {vdd_lv}
+rcore core_source core_on 1k
+rbypass bypass_source byp_on 1k
+
+* tones in series behind 50 ohm into 50 ohm
+vtone_low tone_low 0 dc 0 sin(0 {low_peak} 5.4g)
+vtone_middle tone_middle tone_low dc 0 sin(0 {middle_peak} 5.5g)
+vtone_high tone tone_middle dc 0 sin(0 {high_peak} 5.6g)
+rsource tone rfin 50
+rload rfout 0 50
+
+.options method=gear reltol=1e-4 klu
+
+* every tone is a multiple of 100 MHz, so a 10 ns window holds whole periods of each
+* the pad has no bias to settle, so the two-tone run is read over 2 to 7 ns
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tone) v(rfout)
+tran 2p 12n 0 5p
+wrdata small.txt v(tone) v(rfout)
+alterparam low_peak=large_peak
+alterparam middle_peak=0
+alterparam high_peak=large_peak
+reset
+save v(tone) v(rfout)
+tran 2p 7n 0 5p
+wrdata large.txt v(tone) v(rfout)
+.endc
+
+.end

@@ -1,0 +1,103 @@
+Verilog-A model
+===============
+
+model/lna.va holds one module, lna_model, with the same equations for both gain ranges. Each range is one
+parameter set, fitted at each corner from runs of the whole lna in that range, so the off path and the open
+switches are part of it. The model carries the records that are too long for transistors: compression and
+two-tone sweeps over the band.
+
+Equations
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Elements
+     - Sets
+   * - input network
+     - c_sh from RFIN to ground, then r_in, l_in and c_in in series to ground; v_c is the voltage on c_in
+     - S11
+   * - transconductance
+     - a current gm (v_c - c3 v_c^3) into the tank node, with no reverse path
+     - S21, compression and third-order products
+   * - output network and tap
+     - r_t, l_t and c_t in parallel from the tank node to ground, c_tap from the tank node to RFOUT
+     - S21 and S22
+   * - noise
+     - a series voltage source vn in the input branch and a current source in at RFIN, white
+     - NF
+
+r_in and r_t make no noise, since they stand for the lossless emitter feedback and the loaded tank. With a
+50 ohm source the two noise sources reach v_c through the same loop and cannot be told apart, so in is set to
+zero and vn carries the whole input noise. OpenVAF compiles the file (``make model``). The model is
+continuous in time and uses no event functions.
+
+Fit
+---
+
+The model bench (benches/model.py, command bench ``model`` of signoff/lna.toml) runs at each corner on the
+netlist that signoff configures, the extracted lna_core in lna with its coils. For each range it runs the
+decks below, fits the parameters with measure/model.py, then simulates the compiled model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Run
+     - Fits
+   * - sparam_hg, sparam_lg
+     - S-parameters, 4.9 to 6.1 GHz
+     - the nine linear parameters, by least squares on complex S11 and S22 and on log abs(S21)
+   * - noise_hg, noise_lg
+     - .noise, 5.15 to 5.85 GHz
+     - vn
+   * - two_tone_hg, two_tone_lg
+     - three tones at -40 dBm, then two tones at 5.4 and 5.6 GHz
+     - c3, from the products at 5.2 and 5.8 GHz and the gain change of the tones
+
+The high-gain two-tone run uses -26 dBm a tone and is read over 70 to 75 ns, after five time constants of the
+base bias at the slowest corner. The low-gain run uses 0 dBm a tone and is read over 2 to 7 ns, since the pad
+has no bias to settle. Each product is referred to v_c through the model's own input and output networks, so
+c3 reproduces the transistors' carrier-to-product ratio whatever the small gain error. c3 is positive when
+the tones' gain fell in the two-tone run.
+
+The small-signal S21 at 5.5 GHz against which the model is held (row model_s21) comes from the three-tone
+transient at -40 dBm, a separate run from the S-parameters of the fit.
+
+Model runs
+----------
+
+The compiled model gives, at 5.5 GHz, input P1dB in each range from a single-tone sweep (rows p1db_hg and
+p1db_lg), S21 in each range (row model_s21, the larger error of the two), IIP3 in high gain from a two-tone
+sweep at -50 to -30 dBm a tone with tones 50 MHz apart (stretch row iip3_hg), and NF in each range, printed
+beside the transistors' NF. ``make sweeps`` runs the same compression and two-tone sweeps at 5.15, 5.5 and
+5.85 GHz at every corner, and the settled transistor P1dB at tt beside them. The datasheet records both.
+
+The whole bench takes about 8 CPU minutes a corner on the extracted core, of which 5.6 are the high-gain
+two-tone run. That is twice the 4 minutes the plan allowed. The base bias must settle before the products
+are read, and each nanosecond of the extracted core costs about 4.5 s.
+
+Limits of the model
+-------------------
+
+A memoryless cubic cannot match both the third-order products and the 1 dB compression of these stages. In
+high gain the model's P1dB at 5.5 GHz lies near -16 dBm at every corner, 5 dB below the settled transistor
+P1dB at tt (-10.8 dBm, ``make compression``). The third-order products of the transistors give an IIP3 near
+-6.5 dBm at every corner, while their compression is softer than a cubic with that IIP3; which mechanism
+sets the products was not isolated. Le at a tenth of its value (extracted core), and S_in or S_hg replaced by
+a resistor or with its gate tied to its driver (schematic), each moved the transistors' IIP3 by less than
+0.2 dB. In low gain the attenuator's switches compress abruptly, so the model's P1dB lies
+near +16 dBm at tt against about +11 dBm on transistors. Both model figures stay far from the
+specification's limits, and the datasheet shows the transistor points beside the model's curves.
+
+The sign of c3 rests on small gain changes. In the two-tone runs of the five corners the tones' mean gain
+fell by 0.017 dB (high gain, ff_hot) to 0.15 dB (low gain, ff_hot), against the 0.01 dB below which the fit
+stops. In high gain the tone at 5.4 GHz falls by about 0.075 dB while the one at 5.6 GHz moves by less than
+0.02 dB either way.
+
+The fit fails, and the bench with it, when the lna leaves the model's topology too far: a band error of
+abs(S21) above 1 dB, a complex S11 or S22 error above 0.3, an NF error above 0.25 dB, or a gain change within
+0.01 dB of none in the two-tone run, which leaves the sign of c3 unknown. Schematic variants tried while the
+circuit fault was chosen met these limits several times (S_hg at a tenth of its width, S_in or S_hg replaced
+by a resistor, Cbe across base and collector). A failed fit stops the bench, and every model row then fails.
