@@ -37,6 +37,10 @@ TWO_TONE_LEVELS = np.arange(-50.0, -29.0, 5.0)
 # with a 50 ohm source the two input noise sources cannot be told apart, so the series one carries all
 CURRENT_SHARE = 0.0
 
+# both stages compress near their P1dB, but at the two-tone level the tones' gain can move by less than the
+# fit resolves (the fast corners in high gain), and c3 then takes the compressive sign
+UNRESOLVED_SIGN = 1
+
 
 def corner_lines(header):
     """.param and .temp lines of the corner header, repeated after a deck so that they win over its own."""
@@ -136,7 +140,7 @@ def fitted_parameters(data):
     vn, current = model.fit_noise(params, data["noise_frequency"], data["nf_db"], current_share=CURRENT_SHARE)
     params.update(vn=vn, **{"in": current})
     params["c3"] = model.fit_cubic(params, *TWO_TONES, data["large_source"], data["fundamental"], data["third"],
-                                   data["gain_ratio"])
+                                   data["gain_ratio"], unresolved_sign=UNRESOLVED_SIGN)
     return params, band_error
 
 
@@ -169,6 +173,7 @@ def main():
         figures[f"nf_transistors_{short}_db"] = transistor_nf_at(data, CENTRE)
         figures[f"nf_model_{short}_db"] = nf_model_db
         figures[f"c3_{short}_per_v2"] = params["c3"]
+        figures[f"two_tone_gain_change_{short}_db"] = 20 * np.log10(data["gain_ratio"])
         if name == "high":
             two_tone = model.model_two_tone(params, CENTRE, TWO_TONE_LEVELS, runs / "two_tone")
             figures["iip3_hg_dbm"] = two_tone.iip3_dbm

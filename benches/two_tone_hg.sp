@@ -28,7 +28,9 @@ vtone_high tone tone_middle dc 0 sin(0 {high_peak} 5.6g)
 rsource tone rfin 50
 rload rfout 0 50
 
-.options method=gear reltol=1e-4 klu
+* gear at a 5 ps limit put the products 10 dB high at tt; trapezoidal steps of 4 ps agree within
+* 0.35 dB with gear at 2.5 ps and take 5.6 minutes against 7.2
+.options method=trap reltol=1e-4 klu
 
 * every tone is a multiple of 100 MHz, so a 10 ns window holds whole periods of each
 * the two-tone run is read over 70 to 75 ns, five base-bias time constants after the tones start
@@ -36,14 +38,14 @@ rload rfout 0 50
 set wr_singlescale
 set wr_vecnames
 save v(tone) v(rfout)
-tran 2p 12n 0 5p
+tran 2p 12n 0 4p
 wrdata small.txt v(tone) v(rfout)
 alterparam low_peak=large_peak
 alterparam middle_peak=0
 alterparam high_peak=large_peak
 reset
 save v(tone) v(rfout)
-tran 2p 75n 0 5p
+tran 2p 75n 0 4p
 wrdata large.txt v(tone) v(rfout)
 .endc
 

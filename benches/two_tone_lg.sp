@@ -28,7 +28,8 @@ vtone_high tone tone_middle dc 0 sin(0 {high_peak} 5.6g)
 rsource tone rfin 50
 rload rfout 0 50
 
-.options method=gear reltol=1e-4 klu
+* trapezoidal steps, as in high gain; the pad's products agree within 0.3 dB with gear at 2.5 ps
+.options method=trap reltol=1e-4 klu
 
 * every tone is a multiple of 100 MHz, so a 10 ns window holds whole periods of each
 * the pad has no bias to settle, so the two-tone run is read over 2 to 7 ns

@@ -151,12 +151,27 @@ Circuit fault on the model
 The circuit fault must move a figure of the model out of its limit. Every cell inside lna_core is simulated
 from its extraction, so a patch to its schematic alone changes nothing in signoff/lna.toml, and the fault
 patches cells/lna.sp, which places the coils. The model's rows hold wide margins against the slips tried
-there. Le at a tenth of its value left the model's P1dB at -16.3 dBm (tt, extracted), and the tap capacitors
-at the wrong size moved S21 but the fit followed within 0.05 dB at 5.5 GHz (ss_cold, schematic). The tank
-coil returned to VDD_LV instead of VDD leaves the cascode almost no drain headroom. On the extracted core it
-moved model_s21 to 0.53 dB and the model's P1dB to -21.1 dBm at ss_cold, and to 0.33 dB and -21.5 dBm at tt,
-so the fault is caught at ss_cold only. On the schematic the same slip gave 0.45 dB at ss_cold and 0.24 dB
-at ss_hot, so its catch depends on the extracted wiring.
+there. Le at a tenth of its value left the transistors' IIP3 within 0.2 dB (tt, extracted), and the tap
+capacitors at the wrong size moved S21 while the fit followed within 0.05 dB at 5.5 GHz (ss_cold, schematic).
+The tank coil returned to VDD_LV instead of VDD leaves the cascode almost no drain headroom. With the
+converged two-tone decks it moves the model's input P1dB from -10.7 to -22.05 dBm at tt, 0.05 dB past the
+limit, and to -21.5 and -20.0 dBm at ss_cold and ss_hot, so the fault is caught at tt only and with little to
+spare. A slip inside the core with a larger effect would need a patch to the layout script as well.
+
+Two-tone products not converged
+-------------------------------
+
+The first model bench read the third-order products with gear integration at a 5 ps step limit. Its high-gain
+products at tt lay 10 dB above those of the same deck at a 2.5 ps limit (-40.7 against -50.6 dBc), so the
+fitted c3 was three times too large and the model's P1dB sat 5 dB below the transistors'. Gear at a
+1e-5 relative tolerance gave -48.7 dBc and trapezoidal steps at 5 ps -48.9 dBc, and trapezoidal steps at 4 ps
+-50.9 dBc, within 0.35 dB of the reference, in 5.6 minutes against 7.2. Both two-tone decks now use
+trapezoidal steps, 4 ps in high gain and 5 ps in low gain, where the pad's products agreed within 0.3 dB at
+every setting. The model's high-gain P1dB at tt then moved from -16.1 to -10.7 dBm, against -10.8 dBm on
+transistors. With the converged products the tones' gain at ff_cold and ff_hot moved by less than the fit
+resolves, and c3 there takes the compressive sign (doc/model.rst). The circuit fault, chosen on the first
+decks, was caught there by a small-signal S21 that the coarse steps had also put 0.2 dB low, and it is now
+held on the P1dB row instead.
 
 A sweep killed by a time-out
 ----------------------------

@@ -68,6 +68,11 @@ transient at -40 dBm, a separate run from the S-parameters of the fit.
 Model runs
 ----------
 
+Figures in this section and the next come from the model bench at the five corners on the extracted core
+(``signoff sim signoff/lna.toml model --samples 0``, 2026-12-20), which ``signoff run signoff/lna.toml``
+repeats in CI, and for the variants named below from the same bench run on patched copies, on the extracted
+core or with ``--schematic`` as each says.
+
 The compiled model gives, at 5.5 GHz, input P1dB in each range from a single-tone sweep (rows p1db_hg and
 p1db_lg), S21 in each range (row model_s21, the larger error of the two), IIP3 in high gain from a two-tone
 sweep at -50 to -30 dBm a tone with tones 50 MHz apart (stretch row iip3_hg), and NF in each range, printed
@@ -75,29 +80,27 @@ beside the transistors' NF. ``make sweeps`` runs the same compression and two-to
 5.85 GHz at every corner, and the settled transistor P1dB at tt beside them. The datasheet records both.
 
 The whole bench takes about 8 CPU minutes a corner on the extracted core, of which 5.6 are the high-gain
-two-tone run. That is twice the 4 minutes the plan allowed. The base bias must settle before the products
+two-tone run with trapezoidal steps of at most 4 ps (doc/design_notes.rst). That is twice the 4 minutes the plan allowed. The base bias must settle before the products
 are read, and each nanosecond of the extracted core costs about 4.5 s.
 
 Limits of the model
 -------------------
 
-A memoryless cubic cannot match both the third-order products and the 1 dB compression of these stages. In
-high gain the model's P1dB at 5.5 GHz lies near -16 dBm at every corner, 5 dB below the settled transistor
-P1dB at tt (-10.8 dBm, ``make compression``). The third-order products of the transistors give an IIP3 near
--6.5 dBm at every corner, while their compression is softer than a cubic with that IIP3; which mechanism
-sets the products was not isolated. Le at a tenth of its value (extracted core), and S_in or S_hg replaced by
-a resistor or with its gate tied to its driver (schematic), each moved the transistors' IIP3 by less than
-0.2 dB. In low gain the attenuator's switches compress abruptly, so the model's P1dB lies
-near +16 dBm at tt against about +11 dBm on transistors. Both model figures stay far from the
-specification's limits, and the datasheet shows the transistor points beside the model's curves.
+At tt the model's input P1dB at 5.5 GHz (-10.7 dBm, high gain) lies within 0.2 dB of the settled transistor
+P1dB (-10.8 dBm, ``make compression``). At the other corners the two differ by up to 4.5 dB (ss_hot: -8.2 dBm
+on the model, -12.7 dBm on transistors), since a memoryless cubic fitted to the third-order products follows
+the bias shift under a large tone only at the level of the fit. In low gain the attenuator's switches compress
+abruptly, so the model's P1dB lies near +15.7 dBm at tt against +10.9 dBm on transistors. Both model figures
+stay far from the specification's limits, and the datasheet shows the transistor points beside the model's
+curves.
 
-The sign of c3 rests on small gain changes. In the two-tone runs of the five corners the tones' mean gain
-fell by 0.017 dB (high gain, ff_hot) to 0.15 dB (low gain, ff_hot), against the 0.01 dB below which the fit
-stops. In high gain the tone at 5.4 GHz falls by about 0.075 dB while the one at 5.6 GHz moves by less than
-0.02 dB either way.
+The sign of c3 rests on small gain changes. In the two-tone runs the tones' mean gain fell by 0.03 to
+0.16 dB in low gain and by 0.06 to 0.11 dB in high gain at tt and the slow corners, but by 0.010 dB (ff_cold)
+and less than 0.0001 dB (ff_hot) in high gain, below what the fit resolves (0.01 dB). There c3 takes the
+compressive sign, which every corner shows on transistors at its P1dB, and the bench prints the gain change
+beside it (two_tone_gain_change_hg_db).
 
 The fit fails, and the bench with it, when the lna leaves the model's topology too far: a band error of
-abs(S21) above 1 dB, a complex S11 or S22 error above 0.3, an NF error above 0.25 dB, or a gain change within
-0.01 dB of none in the two-tone run, which leaves the sign of c3 unknown. Schematic variants tried while the
-circuit fault was chosen met these limits several times (S_hg at a tenth of its width, S_in or S_hg replaced
-by a resistor, Cbe across base and collector). A failed fit stops the bench, and every model row then fails.
+abs(S21) above 1 dB, a complex S11 or S22 error above 0.3, or an NF error above 0.25 dB. Schematic variants
+tried while the circuit fault was chosen met these limits three times (S_hg at a tenth of its width, S_in or
+S_hg replaced by a resistor). A failed fit stops the bench, and every model row then fails.

@@ -378,7 +378,7 @@ def fit_noise(params, frequency, nf_db, current_share=None):
     return float(vn), float(current_noise)
 
 
-def fit_cubic(params, f1, f2, source_amplitude, fundamental, third, gain_ratio):
+def fit_cubic(params, f1, f2, source_amplitude, fundamental, third, gain_ratio, unresolved_sign=None):
     """Signed c3 in 1/V^2 from a two-tone transistor run, positive when the stage compresses.
 
     Two equal tones of open-circuit amplitude source_amplitude (V) behind 50 ohm at f1 < f2 (Hz) gave output
@@ -389,7 +389,8 @@ def fit_cubic(params, f1, f2, source_amplitude, fundamental, third, gain_ratio):
     model gives the run's own carrier-to-product ratio whatever its gain error. With the model's v_c
     amplitudes v1 and v2 and its output transfer Z(f), the product at 2 f1 - f2 over the tone at f1 is
     (3/4) c3 v1 v2 |Z(2 f1 - f2)| / |Z(f1)|. The magnitude is the geometric mean of both sides, and the sign
-    is that of 1 - gain_ratio, which must lie SIGN_THRESHOLD_DB or more from 0 dB.
+    is that of 1 - gain_ratio where it lies SIGN_THRESHOLD_DB or more from 0 dB. Nearer to 0 dB the sign is
+    unresolved_sign (+1 or -1) when given, and the fit fails when it is not.
     """
     values = check_parameters(params)
     numbers = np.array([f1, f2, source_amplitude, gain_ratio], dtype=float)
@@ -403,7 +404,12 @@ def fit_cubic(params, f1, f2, source_amplitude, fundamental, third, gain_ratio):
     if not f1 < f2 or not 2 * f1 - f2 > 0:
         raise MeasurementError(f"tones at {f1:g} and {f2:g} Hz must rise and keep 2 f1 - f2 above zero")
     shift_db = 20 * math.log10(gain_ratio)
-    if abs(shift_db) < SIGN_THRESHOLD_DB:
+    if unresolved_sign not in (None, 1, -1):
+        raise MeasurementError(f"unresolved_sign {unresolved_sign!r} is neither +1 nor -1")
+    sign = -shift_db
+    if abs(shift_db) < SIGN_THRESHOLD_DB and unresolved_sign is not None:
+        sign = unresolved_sign
+    elif abs(shift_db) < SIGN_THRESHOLD_DB:
         raise MeasurementError(
             f"the gain moved {shift_db:.3g} dB in the two-tone run, within {SIGN_THRESHOLD_DB} dB of none, "
             "so the sign of c3 is not known"
@@ -415,7 +421,7 @@ def fit_cubic(params, f1, f2, source_amplitude, fundamental, third, gain_ratio):
     output = np.abs(output_transfer(values, np.concatenate([tones, products])))
     small = fundamental / gain_ratio
     sides = third / small * (4 / 3) / (control[0] * control[1]) * output[:2] / output[2:]
-    return float(math.copysign(math.sqrt(sides[0] * sides[1]), -shift_db))
+    return float(math.copysign(math.sqrt(sides[0] * sides[1]), sign))
 
 
 def compiled_model():

@@ -82,9 +82,26 @@ def transistor_point(name, dbm):
     return name, dbm, low_gain_tone(dbm)
 
 
+def kept_transistor_rows():
+    """Transistor rows of the last sweep's two files, which must hold every level of TRANSISTOR_LEVELS."""
+    rows = []
+    for path, kind_column, kind in ((BUILD / "model_sweeps.csv", 3, "transistors"), (BUILD / "summary.csv", 5, "transistors")):
+        if not path.is_file():
+            raise MeasurementError(f"{path}: no earlier sweep to take the transistor points from")
+        with path.open(newline="") as stream:
+            rows.append([row for row in list(csv.reader(stream))[1:] if row[kind_column] == kind])
+    levels = {(row[1], float(row[4])) for row in rows[0]}
+    wanted = {(name, float(dbm)) for name, values in TRANSISTOR_LEVELS.items() for dbm in values}
+    if levels != wanted or len(rows[1]) != len(TRANSISTOR_LEVELS):
+        raise MeasurementError("the earlier sweep does not hold every transistor point")
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--reuse-fits", action="store_true", help="read the fits of an earlier model run")
+    parser.add_argument("--reuse-transistors", action="store_true",
+                        help="keep the transistor points of the last sweep, whose decks have not changed")
     arguments = parser.parse_args()
 
     if not EXTRACTED.exists():
@@ -95,8 +112,9 @@ def main():
     for name in TRANSISTOR_LEVELS:
         cells(BUILD / "transistors" / name)
 
+    kept = kept_transistor_rows() if arguments.reuse_transistors else None
     jobs = [(corner, name, frequency) for corner in CORNERS for name in ("high", "low") for frequency in FREQUENCIES]
-    points = [(name, dbm) for name, levels in TRANSISTOR_LEVELS.items() for dbm in levels]
+    points = [] if kept else [(name, dbm) for name, levels in TRANSISTOR_LEVELS.items() for dbm in levels]
     with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
         transistor_futures = [pool.submit(transistor_point, *point) for point in points]
         model_results = list(pool.map(model_point, *zip(*jobs)))
@@ -112,7 +130,7 @@ def main():
             curves.append([corner, name, ghz, "two_tone", f"{level:g}", f"{fundamental[0]:.4f}", f"{third[0]:.4f}"])
         summary.append([corner, name, ghz, f"{compression.p1db_dbm:.2f}", f"{two_tone.iip3_dbm:.2f}", "model"])
 
-    for name in TRANSISTOR_LEVELS:
+    for name in TRANSISTOR_LEVELS if not kept else ():
         tones = sorted((dbm, amplitudes) for point, dbm, amplitudes in transistor_results if point == name)
         levels = [dbm for dbm, _ in tones]
         output_dbm = [float(dbm_from_amplitude(amplitudes[1])) for _, amplitudes in tones]
@@ -124,6 +142,10 @@ def main():
             print(f"transistors, {name} gain: {error}", file=sys.stderr)
             p1db = ""
         summary.append(["tt", name, "5.5", p1db, "", "transistors"])
+
+    if kept:
+        curves += kept[0]
+        summary += kept[1]
 
     for path, rows in ((BUILD / "model_sweeps.csv", curves), (BUILD / "summary.csv", summary)):
         with path.open("w", newline="") as stream:

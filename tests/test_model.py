@@ -131,6 +131,11 @@ def test_cubic_fit_garbled_input():
     fundamental, third, gain_ratio = two_tone_result(HIGH_GAIN, 12.0, f1, f2, 0.02)
     with pytest.raises(MeasurementError, match="sign of c3"):
         model.fit_cubic(HIGH_GAIN, f1, f2, 0.02, fundamental, third, 0.9995)
+    assert model.fit_cubic(HIGH_GAIN, f1, f2, 0.02, fundamental, third, 0.9995, unresolved_sign=1) > 0
+    assert model.fit_cubic(HIGH_GAIN, f1, f2, 0.02, fundamental, third, 0.9995, unresolved_sign=-1) < 0
+    assert model.fit_cubic(HIGH_GAIN, f1, f2, 0.02, fundamental, third, gain_ratio, unresolved_sign=-1) > 0
+    with pytest.raises(MeasurementError):
+        model.fit_cubic(HIGH_GAIN, f1, f2, 0.02, fundamental, third, 0.9995, unresolved_sign=0)
     with pytest.raises(MeasurementError, match="finite and positive"):
         model.fit_cubic(HIGH_GAIN, f1, f2, 0.02, fundamental, [third[0], 0.0], gain_ratio)
     with pytest.raises(MeasurementError, match="finite and positive"):

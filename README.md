@@ -48,10 +48,10 @@ mismatch rows are 30 fixed-seed samples of the bias mirror at tt.
 | Q1 VCE, peak, same conditions | at most 1.5 V | 0.95 V, 1.03 V (ff_cold) | 0.92 V, 0.99 V (ff_cold) | met |
 | Power, high gain, every supply and IREF | at most 22 mW | 10.56 mW | 10.56 mW | met |
 | Modes under lna_ctrl (high gain, low gain, off) | 3 of 3 | 3 at every corner | 3 at every corner | met |
-| Input P1dB at 5.5 GHz, high gain, on the model | at least -22 dBm | -15.33 dBm, -15.96 dBm (ff_cold) | -16.15 dBm, -16.15 dBm (tt) | met |
-| Input P1dB at 5.5 GHz, low gain, on the model | at least -8 dBm | 18.67 dBm, 14.69 dBm (ff_hot) | 15.81 dBm, 11.06 dBm (ff_hot) | met |
-| Model against transistors, S21 at 5.5 GHz, larger of both ranges | at most 0.5 dB | 0.032 dB, 0.034 dB (ss_cold) | 0.061 dB, 0.061 dB (tt) | met |
-| IIP3 at 5.5 GHz, high gain, on the model (stretch) | at least -10 dBm | -5.73 dBm, -6.41 dBm (ff_cold) | -6.58 dBm, -6.58 dBm (tt) | met |
+| Input P1dB at 5.5 GHz, high gain, on the model | at least -22 dBm | -8.23 dBm, -11.21 dBm (ff_cold) | -10.69 dBm, -12.10 dBm (ff_cold) | met |
+| Input P1dB at 5.5 GHz, low gain, on the model | at least -8 dBm | 18.52 dBm, 14.64 dBm (ff_hot) | 15.66 dBm, 11.03 dBm (ff_hot) | met |
+| Model against transistors, S21 at 5.5 GHz, larger of both ranges | at most 0.5 dB | 0.024 dB, 0.086 dB (ss_cold) | 0.056 dB, 0.125 dB (ff_hot) | met |
+| IIP3 at 5.5 GHz, high gain, on the model (stretch) | at least -10 dBm | 1.39 dBm, -1.63 dBm (ff_cold) | -1.09 dBm, -2.56 dBm (ff_cold) | met |
 | Logic bench of lna_ctrl, failures (RTL, Icarus) | 0 | | 0 | met |
 | Reset test of lna_ctrl, unknown outputs (RTL, Icarus) | 0 | | 0 | met |
 | lna_ctrl routed by the stock OpenROAD flow: setup slack, hold slack, slow and fast with 5% derate | at least 0 ns | | 11.378 ns, 0.112 ns | met |
@@ -74,14 +74,18 @@ The specification's P1dB rows are held on the Verilog-A model (model/lna.va, doc
 corner by the model bench from runs of the whole lna in each range: S-parameters, .noise, and a two-tone
 transient read after the base bias settles. The model rows above come from that model, fitted on the netlist
 of their column. `make sweeps` (not in CI, run once on the extracted core) gives the model over the band at
-every corner, with the transistors' P1dB at tt beside it. The model's high-gain P1dB lies 5.3 dB below the
-transistors' at tt, and its low-gain P1dB 4.9 dB above, since a cubic fitted to the third-order products
-cannot match the compression of either stage (doc/model.rst).
+every corner, with the transistors' P1dB at tt beside it. At tt the model's high-gain P1dB lies within 0.2 dB
+of the transistors', while in low gain it lies 4.8 dB above, since the attenuator's switches compress more
+abruptly than a cubic fitted to their third-order products (doc/model.rst).
 
 | Range | Model P1dB, 5.15 to 5.85 GHz, five corners | Model IIP3, same | Transistor P1dB at tt, 5.5 GHz |
 |---|---|---|---|
-| high gain | -16.61 to -14.96 dBm | -7.12 to -5.41 dBm | -10.84 dBm |
-| low gain | 10.63 to 18.59 dBm | 20.28 to 28.27 dBm | 10.91 dBm |
+| high gain | -12.56 to -7.73 dBm | -3.07 to 1.87 dBm | -10.84 dBm |
+| low gain | 10.60 to 18.41 dBm | 20.25 to 28.10 dBm | 10.91 dBm |
+
+The model columns come from `sizing/sweeps.py --reuse-fits --reuse-transistors` after the model bench's fits
+at the five corners; its transistor points were kept from the first whole `make sweeps` of the same day, whose
+transistor decks have not changed since.
 
 The logic rows run lna_ctrl's RTL in Icarus (benches/logic) and its routed layout from the stock OpenROAD
 flow (flow/), where no process corner of the analog rows bears.
@@ -155,7 +159,7 @@ with mismatch, and holds each figure to the locked limits in `signoff/lna.limits
 checks the drawn core alone: DRC with the kit's deck, LVS, extraction, and the locked row s21_hg_drawn.
 Only a last line of SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS, and `signoff/pending`
 is empty. The four planted faults in `tests/faults/` are each caught: the emitter coil at ten times its value
-(row s11_hg), the tank coil returned to VDD_LV (row model_s21, caught at ss_cold), READY kept high through a
+(row s11_hg), the tank coil returned to VDD_LV (row p1db_hg, caught at tt by 0.05 dB), READY kept high through a
 change of mode (row logic_bench), and a missing emitter via in the layout script (LVS of lna_core).
 
 CI (`.ci/run`) runs `make venv` and `make test` on a clean clone with an empty HOME. On a clean clone of
