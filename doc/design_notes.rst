@@ -155,7 +155,8 @@ there. Le at a tenth of its value left the transistors' IIP3 within 0.2 dB (tt, 
 capacitors at the wrong size moved S21 while the fit followed within 0.05 dB at 5.5 GHz (ss_cold, schematic).
 The tank coil returned to VDD_LV instead of VDD leaves the cascode almost no drain headroom. With the
 converged two-tone decks it moves the model's input P1dB from -10.7 to -22.05 dBm at tt, 0.05 dB past the
-limit, and to -21.5 and -20.0 dBm at ss_cold and ss_hot, so the fault is caught at tt only and with little to
+limit, and to -23.8 dBm at ff_cold, while ss_cold, ss_hot and ff_hot stay above the limit (-21.5, -20.0
+and -22.0 dBm, CI run of commit 88a0609). The fault is caught at two corners, one of them with little to
 spare. A slip inside the core with a larger effect would need a patch to the layout script as well.
 
 Two-tone products not converged

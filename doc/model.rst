@@ -60,7 +60,7 @@ The high-gain two-tone run uses -26 dBm a tone and is read over 70 to 75 ns, aft
 base bias at the slowest corner. The low-gain run uses 0 dBm a tone and is read over 2 to 7 ns, since the pad
 has no bias to settle. Each product is referred to v_c through the model's own input and output networks, so
 c3 reproduces the transistors' carrier-to-product ratio whatever the small gain error. c3 is positive when
-the tones' gain fell in the two-tone run.
+the tones' gain fell in the two-tone run, or moved by less than the fit resolves (below).
 
 The small-signal S21 at 5.5 GHz against which the model is held (row model_s21) comes from the three-tone
 transient at -40 dBm, a separate run from the S-parameters of the fit.
@@ -80,23 +80,24 @@ beside the transistors' NF. ``make sweeps`` runs the same compression and two-to
 5.85 GHz at every corner, and the settled transistor P1dB at tt beside them. The datasheet records both.
 
 The whole bench takes about 8 CPU minutes a corner on the extracted core, of which 5.6 are the high-gain
-two-tone run with trapezoidal steps of at most 4 ps (doc/design_notes.rst). That is twice the 4 minutes the plan allowed. The base bias must settle before the products
-are read, and each nanosecond of the extracted core costs about 4.5 s.
+two-tone run with trapezoidal steps of at most 4 ps (doc/design_notes.rst). That is twice the 4 minutes the
+plan allowed. The base bias must settle before the products are read, and each nanosecond of the extracted
+core costs about 4.5 s.
 
 Limits of the model
 -------------------
 
 At tt the model's input P1dB at 5.5 GHz (-10.7 dBm, high gain) lies within 0.2 dB of the settled transistor
 P1dB (-10.8 dBm, ``make compression``). At the other corners the two differ by up to 4.5 dB (ss_hot: -8.2 dBm
-on the model, -12.7 dBm on transistors), since a memoryless cubic fitted to the third-order products follows
-the bias shift under a large tone only at the level of the fit. In low gain the attenuator's switches compress
+on the model, -12.7 dBm on transistors), since one memoryless cubic cannot follow both the third-order
+products at -26 dBm a tone and the compression near P1dB, where the base bias has shifted under the tone. In low gain the attenuator's switches compress
 abruptly, so the model's P1dB lies near +15.7 dBm at tt against +10.9 dBm on transistors. Both model figures
 stay far from the specification's limits, and the datasheet shows the transistor points beside the model's
 curves.
 
 The sign of c3 rests on small gain changes. In the two-tone runs the tones' mean gain fell by 0.03 to
-0.16 dB in low gain and by 0.06 to 0.11 dB in high gain at tt and the slow corners, but by 0.010 dB (ff_cold)
-and less than 0.0001 dB (ff_hot) in high gain, below what the fit resolves (0.01 dB). There c3 takes the
+0.16 dB in low gain and by 0.06 to 0.11 dB in high gain at tt and the slow corners, but by just under 0.01 dB
+(ff_cold) and less than 0.0001 dB (ff_hot) in high gain, below what the fit resolves (0.01 dB). There c3 takes the
 compressive sign, which every corner shows on transistors at its P1dB, and the bench prints the gain change
 beside it (two_tone_gain_change_hg_db).
 

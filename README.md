@@ -159,12 +159,14 @@ with mismatch, and holds each figure to the locked limits in `signoff/lna.limits
 checks the drawn core alone: DRC with the kit's deck, LVS, extraction, and the locked row s21_hg_drawn.
 Only a last line of SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS, and `signoff/pending`
 is empty. The four planted faults in `tests/faults/` are each caught: the emitter coil at ten times its value
-(row s11_hg), the tank coil returned to VDD_LV (row p1db_hg, caught at tt by 0.05 dB), READY kept high through a
+(row s11_hg), the tank coil returned to VDD_LV (row p1db_hg, caught at tt by 0.05 dB and at ff_cold by 1.8 dB), READY kept high through a
 change of mode (row logic_bench), and a missing emitter via in the layout script (LVS of lna_core).
 
 CI (`.ci/run`) runs `make venv` and `make test` on a clean clone with an empty HOME. On a clean clone of
-this state it took 479 s of wall time on 8 cores (45 CPU minutes), ending SIGNOFF OPEN for lna and SIGNOFF
-PASS for lna_core.
+commit 88a0609 it took 2127 s of wall time on 8 cores, ending SIGNOFF PASS for both configurations. That is
+over the 30 minutes aimed at. The spec rows took 987 s, of which the model bench is about 8 CPU minutes a
+corner, and the faults 1012 s, because signoff reruns fault_circuit_model's row, the whole model bench, at the
+five corners, two at a time.
 
 ## Contents
 
