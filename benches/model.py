@@ -1,7 +1,7 @@
 import os
 import subprocess
 import sys
-import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -67,13 +67,14 @@ def configured_deck(name, folder, header, netlist):
     return deck
 
 
-def simulate(name, folder, header, netlist, outputs):
+def simulate(name, folder, header, netlist, outputs, defines=()):
     deck = configured_deck(name, folder, header, netlist)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    started = time.process_time()
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", f"{name}.log"], cwd=folder, capture_output=True,
-                            text=True)
+    # one thread an ngspice run; the bench runs its decks side by side instead
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    command = ["ngspice", "-b", *(f"-D{define}" for define in defines), deck.name, "-o", f"{name}.log"]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
     log = (folder / f"{name}.log").read_text(errors="replace") if (folder / f"{name}.log").is_file() else ""
     errors = [line for line in log.splitlines() if "error" in line.lower()]
     if result.returncode != 0 or errors:
@@ -100,11 +101,27 @@ def tone_gains(path, window, frequencies):
     return source, output
 
 
-def transistor_runs(name, folder, header, netlist):
-    decks = RANGES[name]
-    band, wide = simulate(decks["sparam"], folder / "sparam", header, netlist, ["band.s2p", "wide.s2p"])
-    (noise,) = simulate(decks["noise"], folder / "noise", header, netlist, ["noise.txt"])
-    small, large = simulate(decks["tones"], folder / "tones", header, netlist, ["small.txt", "large.txt"])
+# each run: the deck of RANGES, its output files, and the ngspice variables that pick a part of the deck
+RUNS = {
+    "sparam": ("sparam", ["band.s2p", "wide.s2p"], ()),
+    "noise": ("noise", ["noise.txt"], ()),
+    "small_tones": ("tones", ["small.txt"], ("small_only",)),
+    "large_tones": ("tones", ["large.txt"], ("large_only",)),
+}
+
+
+def start_runs(pool, name, folder, header, netlist):
+    """The range's transistor runs, started in the pool, each in its own folder; each gives its output files."""
+    return {run: pool.submit(simulate, RANGES[name][deck], folder / run, header, netlist, outputs, defines)
+            for run, (deck, outputs, defines) in RUNS.items()}
+
+
+def transistor_runs(name, runs):
+    """Figures of one range from its finished decks."""
+    band, wide = runs["sparam"].result()
+    (noise,) = runs["noise"].result()
+    (small,) = runs["small_tones"].result()
+    (large,) = runs["large_tones"].result()
 
     frequency, s = fit_data(read_touchstone(band), read_touchstone(wide))
     noise_frequency, density = read_noise(noise)
@@ -153,9 +170,14 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
 
+    # the eight transistor runs go side by side: the high-gain two-tone transient sets the bench's time
+    with ThreadPoolExecutor(max_workers=len(RANGES) * len(RUNS)) as pool:
+        runs = {name: start_runs(pool, name, folder / name, header, netlist) for name in RANGES}
+        transistor_data = {name: transistor_runs(name, runs[name]) for name in RANGES}
+
     figures = {}
     for name in RANGES:
-        data = transistor_runs(name, folder / name, header, netlist)
+        data = transistor_data[name]
         params, band_error = fitted_parameters(data)
         model.save_parameters(params, folder / f"model_{name}.json")
 

@@ -36,16 +36,21 @@ rload rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tone) v(rfout)
-tran 2p 12n 0 5p
-wrdata small.txt v(tone) v(rfout)
-alterparam low_peak=large_peak
-alterparam middle_peak=0
-alterparam high_peak=large_peak
-reset
-save v(tone) v(rfout)
-tran 2p 7n 0 5p
-wrdata large.txt v(tone) v(rfout)
+* ngspice -D small_only or -D large_only runs one of the two parts, so that both can run at once
+if $?large_only = 0
+  save v(tone) v(rfout)
+  tran 2p 12n 0 5p
+  wrdata small.txt v(tone) v(rfout)
+end
+if $?small_only = 0
+  alterparam low_peak=large_peak
+  alterparam middle_peak=0
+  alterparam high_peak=large_peak
+  reset
+  save v(tone) v(rfout)
+  tran 2p 7n 0 5p
+  wrdata large.txt v(tone) v(rfout)
+end
 .endc
 
 .end

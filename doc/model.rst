@@ -79,10 +79,13 @@ sweep at -50 to -30 dBm a tone with tones 50 MHz apart (stretch row iip3_hg), an
 beside the transistors' NF. ``make sweeps`` runs the same compression and two-tone sweeps at 5.15, 5.5 and
 5.85 GHz at every corner, and the settled transistor P1dB at tt beside them. The datasheet records both.
 
-The whole bench takes about 8 CPU minutes a corner on the extracted core, of which 5.6 are the high-gain
-two-tone run with trapezoidal steps of at most 4 ps (doc/design_notes.rst). That is twice the 4 minutes the
-plan allowed. The base bias must settle before the products are read, and each nanosecond of the extracted
-core costs about 4.5 s.
+The bench runs its eight transistor runs side by side, one ngspice thread each: S-parameters, .noise, the
+small-tone transient and the two-tone transient of each range (the two parts of a tones deck are picked with
+``ngspice -D small_only`` or ``-D large_only``). At tt on the extracted core it takes 4.5 CPU minutes and 2.9
+minutes of wall time (``signoff sim signoff/lna.toml model --corner tt``, 2026-12-20), set by the high-gain
+two-tone transient with trapezoidal steps of at most 4 ps (doc/design_notes.rst). The base bias must settle
+before the products are read, and each nanosecond of the extracted core costs about 2.2 s. The plan allowed
+4 CPU minutes a corner. Run one after the other, the same decks took 5.1 minutes with the same figures.
 
 Limits of the model
 -------------------
