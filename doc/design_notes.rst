@@ -134,6 +134,13 @@ tone is whole in each window, so the solver takes long steps between them. vce_h
 reference over 5 to 10 ns, since that tone moves the bias by microvolts, and both transient benches use KLU.
 At tt on the extracted core vce_hg takes 2.6 minutes and modes 2.6 minutes.
 
+vce_hg, like ``make compression``, integrates with gear at a 4 ps limit, the method that put the two-tone
+products 10 dB high at 5 ps (next section). Its figures do not depend on the small products: the deck of the
+signoff run at tt (vdd 2.75 V, extracted core) rerun with trapezoidal steps gave a small-signal gain of 17.72
+against 17.73 dB, compression at -22 dBm of 0.087 against 0.078 dB, VCE 0.7910 against 0.7911 V mean and
+0.9153 against 0.9150 V peak (``signoff sim signoff/lna.toml vce_hg --corner tt`` and its run.sp with
+method=trap, 2026-12-20). The deck keeps gear.
+
 Two-tone runs of the model bench
 --------------------------------
 

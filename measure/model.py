@@ -164,48 +164,51 @@ def checked_sparameters(frequency, s):
     return frequency, s
 
 
+def resonance_fit(omega, immittance):
+    """Fit an impedance or admittance as A + j(w B - C / w), which is linear in A, B and C.
+
+    Gives (misfit, A, B, C) with the misfit relative to the immittance, or None unless A, B and C are all positive.
+    """
+    if not np.all(np.isfinite(immittance)):
+        return None
+    real = float(np.mean(immittance.real))
+    matrix = np.column_stack([omega**2, -np.ones_like(omega)])
+    (slope, inverse), *_ = np.linalg.lstsq(matrix, omega * immittance.imag, rcond=None)
+    if not (real > 0 and slope > 0 and inverse > 0):
+        return None
+    trial = real + 1j * (omega * slope - inverse / omega)
+    return float(np.sum(np.abs(trial - immittance) ** 2 / np.abs(immittance) ** 2)), real, slope, inverse
+
+
 def reflection_start(omega, reflection, shunt_range):
     """Series R, L, C behind an unknown shunt C, from a scan of the shunt C over shunt_range.
 
-    Each trial removes the shunt C from the port admittance and fits the rest as R + j(w L - 1 / (w C)),
-    which is linear in R, L and 1/C. The trial with the least relative misfit wins.
+    Each trial removes the shunt C from the port admittance and fits the rest as R + j(w L - 1 / (w C)).
+    The trial with the least relative misfit wins.
     """
     impedance = PORT_OHMS * (1 + reflection) / (1 - reflection)
     best = None
     for shunt in shunt_range:
         with np.errstate(divide="ignore", invalid="ignore"):
-            series = 1 / (1 / impedance - 1j * omega * shunt)
-        if not np.all(np.isfinite(series)):
-            continue
-        resistance = float(np.mean(series.real))
-        matrix = np.column_stack([omega**2, -np.ones_like(omega)])
-        (inductance, elastance), *_ = np.linalg.lstsq(matrix, omega * series.imag, rcond=None)
-        if not (resistance > 0 and inductance > 0 and elastance > 0):
-            continue
-        trial = resistance + 1j * (omega * inductance - elastance / omega)
-        misfit = float(np.sum(np.abs(trial - series) ** 2 / np.abs(series) ** 2))
-        if best is None or misfit < best[0]:
+            fit = resonance_fit(omega, 1 / (1 / impedance - 1j * omega * shunt))
+        if fit is not None and (best is None or fit[0] < best[0]):
+            misfit, resistance, inductance, elastance = fit
             best = (misfit, shunt, resistance, inductance, 1 / elastance)
     return best
 
 
 def tank_start(omega, reflection, tap_range):
-    """Parallel R, L, C behind an unknown series C, from a scan of the series C over tap_range."""
+    """Parallel R, L, C behind an unknown series C, from a scan of the series C over tap_range.
+
+    Each trial removes the series C from the port impedance and fits the rest as G + j(w C - 1 / (w L)).
+    """
     impedance = PORT_OHMS * (1 + reflection) / (1 - reflection)
     best = None
     for tap in tap_range:
         with np.errstate(divide="ignore", invalid="ignore"):
-            admittance = 1 / (impedance - 1 / (1j * omega * tap))
-        if not np.all(np.isfinite(admittance)):
-            continue
-        conductance = float(np.mean(admittance.real))
-        matrix = np.column_stack([omega**2, -np.ones_like(omega)])
-        (capacitance, reluctance), *_ = np.linalg.lstsq(matrix, omega * admittance.imag, rcond=None)
-        if not (conductance > 0 and capacitance > 0 and reluctance > 0):
-            continue
-        trial = conductance + 1j * (omega * capacitance - reluctance / omega)
-        misfit = float(np.sum(np.abs(trial - admittance) ** 2 / np.abs(admittance) ** 2))
-        if best is None or misfit < best[0]:
+            fit = resonance_fit(omega, 1 / (impedance - 1 / (1j * omega * tap)))
+        if fit is not None and (best is None or fit[0] < best[0]):
+            misfit, conductance, capacitance, reluctance = fit
             best = (misfit, tap, 1 / conductance, 1 / reluctance, capacitance)
     return best
 
