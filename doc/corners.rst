@@ -106,4 +106,8 @@ below the worst locked corner (ff_hot, 14.80 dB in CI). Q1's collector current s
 build/crossed after a run.
 
 The modes, vce_hg and model benches were not run at the crossings. The logic is simulated at RTL, where no
-corner bears, and vce_hg already runs at 2.75 V at every locked corner.
+corner bears, and vce_hg already runs at 2.75 V at every locked corner. The routed lna_ctrl is timed by the
+flow at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners. The kit ships its
+standard-cell Liberty at those two, at typical 1.2 V and 25 C, and at 1.35, 1.5 and 1.65 V, which lie
+outside VDD_LV's 1.08 to 1.32 V (listing of libs.ref/sg13g2_stdcell/lib), so no crossed corner of the
+logic can be timed with the kit's views.
