@@ -150,12 +150,14 @@ steps below the 5 ps limit to hold the larger swing. At -26 dBm a tone, which st
 more than the 0.01 dB the sign of c3 needs, and with a 5 ns read window (tones 200 MHz apart), the run takes
 5.6 minutes. In low gain Q1 draws no current, and each timepoint costs as much as in high gain, so the
 low-gain runs are kept short (12 and 7 ns, about 1.5 minutes). The bench took about 8 CPU minutes a corner,
-twice the plan's estimate, and its decks ran one after the other, so that a corner took 5.1 minutes at tt and
-the planted fault on the model, which signoff runs at the five corners two at a time, took most of the 1012 s
-of the faults in CI. The bench now runs its eight transistor runs side by side (doc/model.rst): 2.9 minutes a
-corner at tt with the same figures (``signoff sim signoff/lna.toml model --corner tt``, 2026-12-20). A larger
-step limit does not help: the high-gain two-tone run with 6 or 8 ps took as long as with 4 ps (223 and
-243 s against 245 s, three runs at once), since the error control, not the limit, sets its steps.
+twice the plan's estimate, and its decks ran one after the other, so that a corner took 5.1 minutes at tt
+(``signoff sim signoff/lna.toml model --corner tt`` on commit f513270, 2026-12-20) and the planted fault on the
+model, which signoff runs at the five corners two at a time, took most of the 1012 s of the faults in the CI
+run of commit 88a0609. The bench now runs its eight transistor runs side by side (doc/model.rst): 2.9 minutes
+a corner at tt with the same figures (the same command on commit 2449fcb), and the faults took 595 and 642 s
+in the CI runs of commits d4b60d9 and f453afe. A larger step limit does not help: the high-gain two-tone deck
+of that tt run, rerun with ``-D large_only`` and its limit raised to 6 or 8 ps, took as long as at 4 ps (223
+and 243 s against 245 s, the three runs at once), since the error control, not the limit, sets its steps.
 
 Circuit fault on the model
 --------------------------
