@@ -50,7 +50,9 @@ acontrols [core_on_d byp_on_d ready_d] [core_on byp_on ready] control_output
 
 .control
 save v(tone) v(rfout) v(ready) v(core_on) v(byp_on) v(vdd_lv) v(xdut.xcore.tap)
-tran 10p 1002n 0 50p
+* the solver's error control sets the steps inside the bursts; a 1 ns limit between them gave the same
+* figures as 50 ps at tt on the extracted core (gains within 0.002 dB) in 179 s against 287 s
+tran 10p 1002n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata modes.txt v(tone) v(rfout) v(ready) v(core_on) v(byp_on) v(vdd_lv) v(xdut.xcore.tap)

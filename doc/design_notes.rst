@@ -132,7 +132,12 @@ vce_hg took 7 minutes at tt and a 1 us modes run would have taken far longer wit
 The modes bench now gates its tone on for 10 ns either side of each 20 ns READY window, and checks that the
 tone is whole in each window, so the solver takes long steps between them. vce_hg reads its -40 dBm
 reference over 5 to 10 ns, since that tone moves the bias by microvolts, and both transient benches use KLU.
-At tt on the extracted core vce_hg takes 2.6 minutes and modes 2.6 minutes.
+At tt on the extracted core vce_hg took 2.6 minutes and modes 2.6 minutes when they were first run so.
+With the RF switch model and the off mode's READY read, modes took 4.8 minutes alone at tt
+(``signoff sim signoff/lna.toml modes --corner tt``, 2026-12-20), most of it in 50 ps steps between the
+bursts, where nothing moves but the clock. Its step limit is now 1 ns: the same run took 3.0 minutes with
+every figure unchanged (gains within 0.002 dB, READY in all three windows), and at ss_cold 4.1 minutes with
+the gains of the CI run of commit 4c68598 within 0.001 dB.
 
 vce_hg, like ``make compression``, integrates with gear at a 4 ps limit, the method that put the two-tone
 products 10 dB high at 5 ps (next section). Its figures do not depend on the small products: the deck of the
