@@ -25,7 +25,7 @@ FIT_BAND = (4.9e9, 6.1e9)
 CENTRE = 5.5e9
 TWO_TONES = (5.4e9, 5.6e9)
 SMALL_WINDOW = (2e-9, 12e-9)
-LARGE_WINDOW = {"high": (70e-9, 75e-9), "low": (2e-9, 7e-9)}
+LARGE_WINDOW = {"high": (30e-9, 35e-9), "low": (2e-9, 7e-9)}
 
 # per-tone available powers in the decks
 SMALL_DBM = -40.0

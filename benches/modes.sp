@@ -10,7 +10,7 @@ lna modes under lna_ctrl: high gain, low gain and off after reset
 * -30 dBm available from 50 ohm
 .param tone_peak=20m
 
-xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
+xdut rfin rfout iref core_on byp_on 0 vdd vdd_lv 0 lna
 
 .include supplies.sp
 
@@ -34,10 +34,12 @@ rclock clock_source clk 100
 rreset reset_source rst_n 100
 renable enable_source en 100
 rgain gain_source gain_sel 100
+vpower_down power_down_source 0 0
+rpower_down power_down_source pd 100
 
 * controller
-apins [clk rst_n en gain_sel] [clk_d rst_n_d en_d gain_sel_d] pin_input
-actrl [clk_d rst_n_d en_d gain_sel_d] [core_on_d byp_on_d ready_d] lna_ctrl_logic
+apins [clk rst_n pd en gain_sel] [clk_d rst_n_d pd_d en_d gain_sel_d] pin_input
+actrl [clk_d rst_n_d pd_d en_d gain_sel_d] [core_on_d byp_on_d ready_d] lna_ctrl_logic
 acontrols [core_on_d byp_on_d ready_d] [core_on byp_on ready] control_output
 
 .model pin_input adc_bridge(in_low={vdd_lv/2} in_high={vdd_lv/2} rise_delay=10p fall_delay=10p)
@@ -46,7 +48,10 @@ acontrols [core_on_d byp_on_d ready_d] [core_on byp_on ready] control_output
 * give the outputs a flip-flop's clock-to-output delay in place of the 1 ns default
 .model lna_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lna_ctrl.vvp"] delay=100p
 
-.options klu
+* rshunt puts 1 pS on every node and gmin 100 pS across every junction, so that KLU finds the operating
+* point, which it read as singular after the cascode divider was added (tt at 2.75 V extracted, and low gain
+* at ff_hot on the schematic); neither moves a signal figure
+.options klu rshunt=1e12 gmin=1e-10
 
 .control
 save v(tone) v(rfout) v(ready) v(core_on) v(byp_on) v(vdd_lv) v(xdut.xcore.tap)

@@ -6,7 +6,7 @@ lna supply power and q1 collector current in high gain
 .param vdd=2.5 vdd_lv=1.2
 .param iref_current=0.25m
 
-xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
+xdut rfin rfout iref core_on byp_on 0 vdd vdd_lv 0 lna
 
 .include supplies.sp
 

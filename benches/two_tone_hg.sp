@@ -11,7 +11,7 @@ lna tones at 5.4, 5.5 and 5.6 GHz, high gain
 .param large_peak=0.03170
 .param low_peak=small_peak middle_peak=small_peak high_peak=small_peak
 
-xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
+xdut rfin rfout iref core_on byp_on 0 vdd vdd_lv 0 lna
 
 .include supplies.sp
 
@@ -30,10 +30,13 @@ rload rfout 0 50
 
 * gear at a 5 ps limit put the products 10 dB high at tt; trapezoidal steps of 4 ps agree within
 * 0.35 dB with gear at 2.5 ps and take 5.6 minutes against 7.2
-.options method=trap reltol=1e-4 klu
+* rshunt puts 1 pS on every node and gmin 100 pS across every junction, so that KLU finds the operating
+* point, which it read as singular after the cascode divider was added (tt at 2.75 V extracted, and low gain
+* at ff_hot on the schematic); neither moves a signal figure
+.options method=trap reltol=1e-4 klu rshunt=1e12 gmin=1e-10
 
 * every tone is a multiple of 100 MHz, so a 10 ns window holds whole periods of each
-* the two-tone run is read over 70 to 75 ns, five base-bias time constants after the tones start
+* the two-tone run is read over 30 to 35 ns, about three base-bias time constants after the tones start
 .control
 set wr_singlescale
 set wr_vecnames
@@ -49,7 +52,7 @@ if $?small_only = 0
   alterparam high_peak=large_peak
   reset
   save v(tone) v(rfout)
-  tran 2p 75n 0 4p
+  tran 2p 35n 0 4p
   wrdata large.txt v(tone) v(rfout)
 end
 .endc

@@ -11,7 +11,7 @@ lna tones at 5.4, 5.5 and 5.6 GHz, low gain
 .param large_peak=0.6325
 .param low_peak=small_peak middle_peak=small_peak high_peak=small_peak
 
-xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
+xdut rfin rfout iref core_on byp_on 0 vdd vdd_lv 0 lna
 
 .include supplies.sp
 
@@ -29,7 +29,10 @@ rsource tone rfin 50
 rload rfout 0 50
 
 * trapezoidal steps, as in high gain; the pad's products agree within 0.3 dB with gear at 2.5 ps
-.options method=trap reltol=1e-4 klu
+* rshunt puts 1 pS on every node and gmin 100 pS across every junction, so that KLU finds the operating
+* point, which it read as singular after the cascode divider was added (tt at 2.75 V extracted, and low gain
+* at ff_hot on the schematic); neither moves a signal figure
+.options method=trap reltol=1e-4 klu rshunt=1e12 gmin=1e-10
 
 * every tone is a multiple of 100 MHz, so a 10 ns window holds whole periods of each
 * the pad has no bias to settle, so the two-tone run is read over 2 to 7 ns

@@ -11,9 +11,9 @@ from measure.tone import tone_amplitude  # noqa: E402
 from measure.waves import read_waves  # noqa: E402
 
 TONE_HZ = 5.5e9
-# windows as in vce_hg.sp: the large tone after five time constants of the base bias
+# windows as in vce_hg.sp: the large tone after about three time constants of the base bias
 SMALL_WINDOW = (5e-9, 10e-9)
-LARGE_WINDOW = (70e-9, 80e-9)
+LARGE_WINDOW = (30e-9, 40e-9)
 COLUMNS = ["time", "v(tone)", "v(rfout)"]
 
 

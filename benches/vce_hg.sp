@@ -12,7 +12,7 @@ lna q1 collector-emitter voltage and compression at -22 dBm, high gain
 .param small_peak=0.006325
 .param tone_peak=large_peak
 
-xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
+xdut rfin rfout iref core_on byp_on 0 vdd vdd_lv 0 lna
 
 .include supplies.sp
 
@@ -29,16 +29,20 @@ rload rfout 0 50
 
 bvce vce 0 v=v(xdut.xcore.col)-v(xdut.emit)
 
-.options method=gear reltol=1e-4 klu
+* rshunt puts 1 pS on every node and gmin 100 pS across every junction, so that KLU finds the operating
+* point, which it read as singular after the cascode divider was added (tt at 2.75 V extracted, and low gain
+* at ff_hot on the schematic); neither moves a signal figure
+.options method=gear reltol=1e-4 klu rshunt=1e12 gmin=1e-10
 
 * the tone's rectified base current lowers vbe through rb, with the time constant of rb against cin
-* (11 ns at tt, 13 ns at ss_cold), so the -22 dBm figures are read over 70 to 80 ns, after five of them
+* (near 10 ns at tt and 11 ns at ss_cold), so the -22 dBm figures are read over 30 to 40 ns, after about
+* three of them; the droop left then is a few percent of the whole
 * at -40 dBm the bias moves by microvolts, so the reference gain is read over 5 to 10 ns
 .control
 save v(tone) v(rfout) v(vce)
-tran 2p 80n 0 4p
-meas tran vce_dc_v avg v(vce) from=70n to=80n
-meas tran vce_peak_v max v(vce) from=70n to=80n
+tran 2p 40n 0 4p
+meas tran vce_dc_v avg v(vce) from=30n to=40n
+meas tran vce_peak_v max v(vce) from=30n to=40n
 set wr_singlescale
 set wr_vecnames
 wrdata large.txt v(tone) v(rfout)

@@ -1,8 +1,8 @@
 * drawn core: amplifier, bias, bypass attenuator, supply decoupling
-.subckt lna_core rfin rfout base_in base emit tank iref core_on byp_on vdd vdd_lv vss
-* q1's collector and the tap are named here, so benches probe them the same way on the drawn core
+.subckt lna_core rfin rfout base_in base emit tank iref core_on byp_on pd vdd vdd_lv vss
+* q1's collector, the tap and the two vdd-domain enables are named here, so benches probe them the same way on the drawn core
 xamp rfin rfout base_in base emit tank vcas col tap core_on vdd vdd_lv vss lna_amp
-xbias base_in vcas iref core_on vdd vdd_lv vss lna_bias
+xbias base_in vcas en ref_on iref core_on pd vdd vdd_lv vss lna_bias
 xatten rfin rfout byp_on vdd_lv vss lna_atten
 
 * vdd decoupling at the supply end of lt

@@ -52,7 +52,23 @@ CHARACTERISTICS = [
     ("Input P1dB", "low gain, 5.5 GHz", "p1db_lg", 1),
     ("S21 of the model against transistors", "5.5 GHz, both ranges", "model_s21", 2),
     ("IIP3", "high gain, 5.5 GHz", "iip3_hg", 1),
+    ("Power-down current", "PD high, or VDD up and VDD_LV absent; CLK running; VDD, VDD_LV and IREF", "pd_current", 2),
+    ("Gain at READY against settled", "high gain, 5.5 GHz, after PD falls", "wake_gain", 3),
+    ("PD falling to READY", "high gain, CLK at 40 MHz", "wake_time", 0),
+    ("sg13_lv, any two terminals", "supply ramps in both orders and both power-down states", "ramp_lv_voltage", 2),
+    ("sg13_hv, any two terminals", "same", "ramp_hv_voltage", 2),
+    ("npn13G2 VCE", "same", "ramp_vce", 2),
+    ("npn13G2 reverse VBE", "same", "ramp_vbe_reverse", 2),
+    ("npn13G2 VCB", "same", "ramp_vcb", 2),
+    ("sg13_lv, any two terminals", "+5 dBm at RFIN, 5.5 GHz, binding modes", "overdrive_lv_voltage", 2),
+    ("sg13_hv, any two terminals", "same", "overdrive_hv_voltage", 2),
+    ("npn13G2 VCE", "same", "overdrive_vce", 2),
+    ("npn13G2 reverse VBE", "same", "overdrive_vbe_reverse", 2),
+    ("npn13G2 VCB", "same", "overdrive_vcb", 2),
 ]
+
+# benches of the gain-step calibration, which is not built yet; their rows are named as such
+NOT_BUILT = {"calibration", "detector"}
 
 # rows that are no electrical characteristic: modes has its own section, logic and flow judge the controller
 OTHER_BENCHES = {"modes", "logic", "flow"}
@@ -365,7 +381,7 @@ def characteristics(config, values):
                           source if source == bench else f"{bench}, {source}"))
 
     unplaced = [name for name, row in rows.items()
-                if name not in placed and row["figure"].split(".")[0] not in OTHER_BENCHES]
+                if name not in placed and row["figure"].split(".")[0] not in OTHER_BENCHES | NOT_BUILT]
     if unplaced:
         raise DatasheetError(f"rows {', '.join(unplaced)} of the specification have no line in the datasheet")
     if len(samples) > 1:
@@ -717,6 +733,40 @@ def corners_table(config):
                       rows)
 
 
+OVERDRIVE_CLASSES = {"lv_max_v": "sg13_lv, any two terminals", "hv_max_v": "sg13_hv, any two terminals",
+                     "vce_max_v": "npn13G2 VCE", "vbe_reverse_max_v": "npn13G2 reverse VBE",
+                     "vcb_max_v": "npn13G2 VCB"}
+
+
+def overdrive_maxima(path, corners):
+    """Per device class, the largest voltage of make overdrive's record over every mode and corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; run make overdrive first")
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    largest = {}
+    seen = set()
+    for row in rows:
+        try:
+            figure, value, limit = row["figure"], float(row["value_v"]), float(row["limit_v"])
+            seen.add((row["corner"], row["mode"]))
+        except (KeyError, ValueError, TypeError):
+            raise DatasheetError(f"{path}: an unreadable row {row}") from None
+        if figure not in OVERDRIVE_CLASSES:
+            raise DatasheetError(f"{path}: unknown figure {figure}")
+        if figure not in largest or value > largest[figure][0]:
+            largest[figure] = (value, limit, row["corner"], row["mode"], row["device"].split(".")[-1],
+                               row["terminals"])
+    missing = [corner for corner in corners if not any(key[0] == corner for key in seen)]
+    if missing or set(largest) != set(OVERDRIVE_CLASSES):
+        raise DatasheetError(f"{path} lacks corners {missing} or device classes")
+    modes = sorted({mode for _, mode in seen})
+    return [[OVERDRIVE_CLASSES[figure], number(limit, 2), number(value, 2), f"{corner}, {mode.replace('_', ' ')}",
+             f"{device} {terminals}", "over" if value > limit else "within"]
+            for figure, (value, limit, corner, mode, device, terminals) in largest.items()], modes
+
+
 def write_datasheet(out, context):
     sheet = context["sheet"]
     config = context["config"]
@@ -794,7 +844,16 @@ low.
         ["READY falls after a write to EN or GAIN_SEL", "at most 5 (4 when both pins meet setup at the first edge)",
          "at most 125 ns"],
         ["READY rises after the new CORE_ON and BYP_ON", "8", "200 ns"],
+        ["READY rises after PD falls, high or low gain selected", "16th edge", "375 to 400 ns"],
+        ["READY rises after PD falls, off selected", "14th edge", "325 to 350 ns"],
+        ["READY rises after RST_N is released with PD low, high or low gain selected", "13th edge",
+         "300 to 325 ns"],
     ])}
+
+PD acts at once: it opens every series switch, turns the bias and its VDD-domain enables off, opens S_ref in
+the IREF path, stops CLK at the IP's input and holds every flop in reset. When PD falls, S_ref closes at once,
+the controller waits a fixed count for the bias to settle from 0 V and then accepts the pins as after reset.
+Whichever of PD and RST_N is released last sets the count.
 
 READY must be ignored for 5 clocks after a write. The modes bench writes high gain, low gain and off in turn
 under lna_ctrl and reads a 5.5 GHz tone over 20 ns after READY rises in each mode. The tap voltage is read just
@@ -829,6 +888,17 @@ the two at 5.5 GHz (``{runs.command("model")}``, run {run}).
 
 {list_table(["Corner", "Range", "S21, transistors (dB)", "S21, model (dB)", "NF, transistors (dB)",
              "NF, model (dB)"], comparison)}
+
+{heading("Absolute maximum ratings", "-")}
+
+{wrap("RFIN takes +5 dBm available from 50 ohm at 5.5 GHz (1.125 V open-circuit) in the modes "
+       + ", ".join(mode.replace("_", " ") for mode in context["overdrive"][1])
+       + f" at every corner. The table gives the largest voltage of each device class over those modes and corners "
+         f"on the extracted core, read over 30 to 35 ns of the tone, from make overdrive (run {run}). Where a "
+         "class is over its limit the rating is not met, and signoff/pending lists it.")}
+
+{list_table(["Device class", "Limit (V)", "Largest (V)", "Corner, mode", "Device, terminals", "Against the limit"],
+            context["overdrive"][0])}
 
 {heading("Curves", "-")}
 
@@ -912,6 +982,8 @@ def main(argv=None):
     runs_given.add_argument("--sims", type=Path, help="folder holding signoff sim's folders, such as build/signoff")
     parser.add_argument("--sweeps", type=Path, default=Path("build/sweeps"), help="folder of make sweeps")
     parser.add_argument("--out", type=Path, default=Path("doc"), help="folder for datasheet.rst and the curves")
+    parser.add_argument("--overdrive", type=Path, default=Path("build/overdrive/extracted.csv"),
+                        help="record of make overdrive")
     parser.add_argument("--core-report", type=Path, default=Path("build/signoff/lna_core/report.json"),
                         help="report of signoff run signoff/lna_core.toml")
     arguments = parser.parse_args(argv)
@@ -947,6 +1019,7 @@ def write(arguments):
     if not (ROOT / "doc" / "layout.png").is_file():
         raise DatasheetError("doc/layout.png is missing; run make layout-png")
     area_um2 = core_area(arguments.core_report)
+    overdrive = overdrive_maxima(arguments.overdrive, corners)
     for bench in ("sparam_hg", "sparam_lg", "noise_hg"):
         for corner in corners:
             runs.run_folder(bench, corner)
@@ -973,7 +1046,7 @@ def write(arguments):
 
     write_datasheet(out, {"sheet": sheet, "config": config, "run": arguments.run, "runs": runs, "readme": readme,
                           "summary": summary, "modes": modes, "model": model, "caption": caption, "inputs": inputs,
-                          "area_um2": area_um2})
+                          "area_um2": area_um2, "overdrive": overdrive})
 
 
 if __name__ == "__main__":

@@ -199,3 +199,152 @@ A sweep killed by a time-out
 The first ``make sweeps`` stopped when one high-gain transistor point at -7 dBm ran past the 20 minutes that
 the sizing scripts allowed each ngspice run, while the machine ran three other jobs. The sizing scripts no
 longer time their runs, so a slow run only delays the sweep.
+
+Power-down and the limits in every state
+----------------------------------------
+
+The notes below come from the work on the power-down mode, the wake-up and the repairs of the review's
+rows 20 to 34 (doc/design_review.rst). Unless a note says otherwise, figures are from ``signoff sim
+signoff/lna.toml BENCH --corner tt`` on the tree of this change, schematic or extracted as named.
+
+A faster base bias that lifts the gain under a tone
+--------------------------------------------------
+
+The base bias settled with Rb (3 kohm) against Cin (4 pF), about 12 ns at tt and 15 ns at ss_cold. Rb at
+1.5 kohm with Cin at 3 pF brought it to 4.8 ns at tt and 5.4 ns at ss_cold for 0.05 to 0.06 dB of NF, and the
+long transients were cut to match. Over the five corners the model bench then found the high-gain gain of the
+two-tone run at -26 dBm a tone 0.02 to 0.05 dB above the small-signal gain at ff_cold and ff_hot (extracted):
+with half the resistance in the base lead, the rise of Q1's mean current under the tones outweighs the drop
+that the larger base current makes across Rb, and at the fast corners, where the stage compresses least at
+that level, the gain goes up. The cubic fitted to it then has the expanding sign, the model never reaches
+1 dB of compression, and the model rows p1db_hg, p1db_lg, model_s21 and iip3_hg gave no figure there. At
+-20 dBm a tone the tones moved by +0.29 and -0.16 dB at ff_cold, so a larger two-tone level does not give a
+clean sign either. Taking the sign from the products' phase against the fitted model was tried and left: the
+high-gain products lay 69 to 178 degrees from the real axis over the corners.
+
+On the schematic at ff_hot the two-tone gain moved +0.007 dB with Rb at 1.5 kohm, -0.009 dB at 2.2 kohm and
+-0.028 dB at 3 kohm, and the extracted core lies 0.02 to 0.04 dB higher than the schematic. Rb is back at
+3 kohm with the replica's base resistors at 16 and 32 times it; Cin stays at 3 pF, so the bias settles near
+9 ns at tt (three quarters of the signed-off figure) at no NF cost. The windows of the long transients stay at
+30 ns and more, near three time constants at the slowest corner; the bias droop under the model's two-tone
+level is a few hundredths of a dB, so less than a tenth of it is left unread.
+
+Vcas copy starved by a large tone and by the start
+--------------------------------------------------
+
+With the header on the Vcas mirror, xqc still reached 1.84 V of VCE for a few ns as the bias enable turned
+on (power_down at tt, extracted), and 2.11 V in high gain under +5 dBm at ff_cold (overdrive, schematic):
+while xqc starves, because its base node is still charging or the tone's rectified base current pulls the
+replica node down, its collector floats up on the diode-connected PMOS to VDD less a threshold. An hv cascode
+now holds the collector (xcas_qc), so that a starved xqc sees at most its gate less a threshold. Its gate
+was first tied to VDD_LV: the hv device needs about 0.95 V of VGS at xqc's current, so the collector sat at
+0.09 to 0.43 V (op at the five corners, schematic) and xqc saturated. Tied to vcas, the gate closed a loop
+through xqc and the mirror that held the bias off: pref rises faster than vcas at the start, and
+power_down reported that the core never reached high gain. The gate now sits on a divider of the headered
+supply, two rhigh resistors of one material (0.72 of it, 1.59 V at ss_cold to 1.96 V at ff_cold), which
+leaves xqc 0.36 V of VCE at ss_hot and 2.25 V and holds a starved xqc under 1.4 V (op at the five corners,
+schematic). After the change ramp_vce
+read 1.11 V at tt and 1.37 V at ff_hot (extracted), and overdrive's VCE 1.31 V at ff_cold (schematic).
+
+KLU and the divider
+-------------------
+
+With the divider drawn, vce_hg at tt and 2.75 V on the extracted core lost its operating point: KLU reported
+a singular matrix, then gmin and source stepping failed. The same deck converged with the sparse solver, and
+with KLU once ``rshunt=1e12`` put 1 pS from every node to ground. The low-gain two-tone deck at ff_hot on the
+schematic still failed with that alone, and converged with ``gmin=1e-10`` beside it. The signal decks carry
+both options; power_down and power_down_lv_first carry rshunt alone, since gmin across every junction would
+add to the leakage that they measure, and rshunt adds at most 2.75 pA a node against the 1 uA of pd_current.
+
+The clock gate's own clock inverters
+------------------------------------
+
+With sg13g2_lgcp_1 as the only clock gate, the power-down state drew 1.44 uA at ff_hot (schematic), 1.39 uA
+of it in the logic: 0.75 uA of standard-cell leakage and the rest the gate's two clock inverters, which
+turn over at every CLK edge whatever the enable. An AND (sg13g2_and2_1) with CLK on its upper NMOS now stops
+CLK at the input while PD is high, and no node behind it moves. The AND alone put a short extra edge on
+the gated clock when PD fell with CLK high, one clock earlier than the reference model expects, and the
+logic bench reported 387 failures. The latch-based gate stays behind the AND with its enable two gates later,
+so the latch closes on the old enable and the first edge after PD falls is a whole one; the logic bench
+then reports no failure. power_down reads 0.51 uA at tt and 0.81 uA at ff_hot (extracted), 0.50 and 0.76 uA
+of it in the logic.
+
+STA inferred a clock-gating check on the AND, which asked PD to hold still while CLK is high, and the flow
+reported a hold slack of -12.47 ns with delay cells inserted on PD's path. PD is asynchronous and may move at
+any phase there, so that one check is declared false in flow/lna_ctrl.sdc with its reason; the latch-based
+gate's enable keeps its own setup and hold check. The flow then gave 10.68 ns of setup and 0.12 ns of hold
+slack.
+
+Circuit fault on the model after the stacked cascode
+----------------------------------------------------
+
+With M3 stacked on M2 and its gate on VDD, the tank coil returned to VDD_LV leaves the stage 5.9 dB of gain
+and an input P1dB of -13.4 dBm at tt (schematic), inside the -22 dBm limit, so the earlier fault is no
+longer caught. It stays in signoff/lna.toml as fault_tank_coil_low_supply, listed as a miss in
+signoff/pending. The model rows hold 8 to 11 dB of margin (IIP3 -1.6 dBm against -10 dBm, P1dB -11.2 dBm
+against -22 dBm at tt, extracted), and the model bench declines to fit a circuit whose gain does not
+compress within its sweep or whose noise it cannot follow, so most slips either stay inside the limits or
+stop the bench. Slips tried at tt on the schematic, model bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Result
+   * - tank coil on VDD_LV
+     - P1dB -13.4 dBm, IIP3 -3.8 dBm: not caught
+   * - M3's gate on VDD_LV
+     - IIP3 -11.7 dBm at tt, -4.8 dBm at ff_hot; the two-tone run fails at ss_cold, ss_hot and ff_cold
+   * - M2's gate on VDD_LV
+     - IIP3 -11.3 dBm at tt, -1.5 and -2.0 dBm at ff_cold and ff_hot; the two-tone run fails at ss_cold and
+       ss_hot
+   * - Rb at 3 and 5 times its value
+     - IIP3 -5.7 and -8.1 dBm: not caught; at 8 times the gain no longer compresses in the sweep
+   * - replica at 8 emitters, M2 at 4 fingers, M2 at 1.35 um, Q1's base clamp reversed
+     - the bench stops (no compression, a failed two-tone run, or a noise fit 0.7 to 0.9 dB off)
+   * - the tank clamp's balance resistor to VSS
+     - IIP3 -2.8 and -4.1 dBm at ss_cold and ff_hot, the two-tone run fails at the other corners
+
+The fault now planted (tests/faults/cascode_gate_on_enable.patch) ties M3's gate to the high-gain enable, a
+1.2 V signal, instead of VDD, in the schematic and the layout script. On the schematic it stops the model
+bench at all five corners: the noise fit misses the transistors' NF by 0.52 to 0.87 dB at tt, ff_cold and
+ff_hot, and the high-gain two-tone run fails at ss_cold and ss_hot. Row iip3_hg therefore fails at every
+corner, but by a bench that declines to give a figure, not by a figure 1 dB past its limit. No slip tried
+moves a model figure past its limit by 1 dB at three corners.
+
+Overdrive against the limits of the bulk
+----------------------------------------
+
+The overdrive bench reads every pair of terminals of each device, the bulk included. Two classes stay over
+their limits at +5 dBm in high and low gain. The tank, at VDD with the stacked cascode, swings up to the
+clamp at VDD plus two VBE, 4.31 V at tt against the bulk of M3 (extracted), where 3.63 V is the limit; M2's
+and M3's VDS, which the review's row 22 named, now share the swing. The sg13_lv RF switches keep their channel
+at 0 V with the gate fed through 10 or 20 kohm, so the gate follows the tone and gate to bulk reaches the
+drive plus the swing, 1.88 V at tt (extracted) against 1.5 V. Attempts, high gain at ff_cold, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - sg13_lv
+     - sg13_hv
+     - npn VCE
+   * - M3 stacked on M2, tank clamped at VDD plus two VBE, xqc cascoded
+     - 2.13 V (S_hg gate to bulk)
+     - 4.73 V (tank to M3's bulk)
+     - 1.31 V
+   * - tank clamped at VDD plus one VBE
+     - 1.92 V
+     - 3.85 V
+     - 1.56 V (the clamp diode, reverse)
+   * - gate resistors of S_in, S_hg, S1 and S2 at a tenth, so the gates follow the tone less
+     - 2.08 V (S_hg gate to bulk); 1.81 V in low gain (S1)
+     - 4.72 V
+     - 1.30 V
+
+With the gate resistors at a tenth the gate still follows the tone through the larger share of the gate
+capacitance, and gate to bulk falls by 0.05 V at most. One diode holds the tank nearer VDD but not under 3.63 V at 2.75 V and -40 C, where its VBE is near 1 V, and
+the single diode then takes the whole reverse swing past its own VCE limit. A switch whose channel swings
+0.5 V either side of 0 V with 1.2 to 1.32 V of drive puts more than 1.5 V across some pair of its terminals
+whether its gate follows the tone or not, so the lv rows would need hv switches or a smaller swing at the
+pins, which the specification's architecture does not give.

@@ -200,3 +200,115 @@ Findings on the first cut
      - The run lasts 1.02 us and the off window starts when READY rises, so READY is read in all three
        modes and counted in modes_ok.
      - rows function_typical and function
+
+Findings on the signed-off core and the later work
+--------------------------------------------------
+
+A review of the signed-off core against the specification's later work (power-down, wake-up, the
+gain-step calibration, and every device inside its limits in every state) gave the cases 20 to 34. The
+power-down cases are built and their figures follow; the calibration's cases (23, 26 to 29, 32 and 33) wait
+for lna_cal and its sequencer, listed in signoff/pending. Figures named "CI" come from the clean-clone CI
+run that the README names; "tt" figures from ``signoff sim signoff/lna.toml BENCH --corner tt`` on the same
+tree, extracted unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, and the figure after it
+     - Covered by
+   * - 20
+     - VDD up, VDD_LV absent, IREF present: the bias ran, 4.14 mA from VDD with Vcas at 1.90 V (tt, schematic).
+     - serious
+     - The bias enable reaches the VDD domain through a shifter (lna_bias) whose three-NMOS stack is gated by
+       VDD_LV itself, PD's complement and CORE_ON, with a long hv PMOS load, so its output defaults to off.
+       With VDD_LV removed and VDD up, power_down reads 0.063 uA in all (tt) and 0.047 uA (ff_hot). The
+       enable trips at VDD_LV = 0.872 V at tt and S_ref's control at 0.818 V, spread in the table below.
+     - power_down (lv_removed and vdd_first windows, row pd_current); enable_trip
+   * - 21
+     - Off and low gain: xqc at 2.14 V of VCE on a diode-connected PMOS with no current (tt, schematic).
+     - serious
+     - An hv header (xhdr) on the Vcas mirror, opened by the bias enable, with a pull-down on pref; xqc's
+       collector under an hv cascode whose gate sits on a divider of the headered supply (doc/design_notes.rst),
+       which also holds it while it starves at the start and under a large tone. The largest npn VCE through
+       both ramps and power-down states is 1.11 V at tt and 1.37 V at ff_hot, and in every idle mode under
+       +5 dBm it is in the overdrive table of the README.
+     - power_down (row ramp_vce), ``make overdrive``
+   * - 22
+     - High gain, +5 dBm at 5.5 GHz: M2's VDS 3.33 V (tt) and 3.78 V (ff_cold), Q1's reverse VBE 1.34 and
+       1.38 V, Q1's VCE 1.49 V.
+     - serious
+     - M3 stacked on M2 with its gate on VDD shares the tank's swing; a clamp of two base-collector diodes
+       holds the tank under VDD plus two VBE; an hv NMOS diode across Q1's base and emitter clamps the reverse
+       VBE. At tt under +5 dBm (extracted) Q1's reverse VBE is 0.83 V and the largest npn VCE 1.08 V. The
+       tank against M3's bulk (4.31 V) and the RF switches' gates against their bulk (1.88 V) stay over the
+       limits, listed in signoff/pending with three attempts in doc/design_notes.rst. M3 and the clamps cost
+       0.16 dB of NF at 5.5 GHz and tt on the schematic and 0.12 dB extracted (doc/noise.rst); the row nf_hg
+       moved from 1.72 to {NF_TT} dB at tt, and s21_hg from 16.39 to {S21_TT} dB (CI).
+     - overdrive in CI (ff_cold both gains, ss_hot high gain); ``make overdrive``
+   * - 24
+     - Power-down with CLK running: each flop burns clock energy, 16 to 18 uA for lna_ctrl.
+     - serious
+     - PD stops CLK at the IP's input with an AND ahead of the latch-based gate (rtl/lna_ctrl.sv), and holds
+       every flop in reset. The logic runs at transistor level on the kit's standard-cell SPICE in power_down:
+       0.51 uA in all at tt, 0.81 uA at ff_hot, against 1 uA.
+     - power_down (row pd_current); fault_clock_gate_dropped
+   * - 25
+     - IREF while S_ref is open: an ideal source forces its current into the IP.
+     - serious
+     - S_ref is an hv NMOS (w = 20 um) opened by PD through its own VDD-domain shifter, and every bench where
+       it opens takes IREF from benches/reference_source.sp, an hv PMOS mirror from VDD. The pin's current is
+       part of pd_current.
+     - power_down, wake, enable_trip, overdrive; fault_reference_switch_closed
+   * - 30
+     - S3 and S4 were listed open in power-down.
+     - minor
+     - The README's mode table lists them closed while VDD_LV is present.
+     - README, mode table
+   * - 31
+     - A shifter off below VDD_LV's range cannot be on at 1.08 V.
+     - minor
+     - The enable trips between the values in the table below, every one under 1.08 V.
+     - enable_trip at the five corners
+   * - 34
+     - The circuit fault on the model was caught at tt by 0.05 dB and at two of five corners.
+     - minor
+     - M3's gate on the high-gain enable (tests/faults/cascode_gate_on_enable.patch) fails row iip3_hg at
+       every corner, by stopping the model bench, not by a figure 1 dB past the limit; no slip tried did
+       better (doc/design_notes.rst). The earlier fault is kept and listed as a miss.
+     - faults of ``signoff run signoff/lna.toml``
+   * - 23, 26 to 29, 32, 33
+     - The calibration's ladder, dwell, CI time, tap spacing, STEP after reset, detector levels and CAL in off
+       or power-down.
+     - serious and minor
+     - Not built yet: lna_cal, its sequencer, its benches and its two faults are listed in signoff/pending.
+     - signoff/pending
+
+Trip points of the VDD-domain enables as VDD_LV rises over 2 us with VDD up and CORE_ON tied to VDD_LV
+(enable_trip, ``signoff sim signoff/lna.toml enable_trip --corner CORNER``, extracted, on the tree of the CI
+run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias enable (V)
+     - S_ref's control (V)
+   * - tt
+     - 0.872
+     - 0.818
+   * - ss_cold
+     - 0.931
+     - 0.889
+   * - ss_hot
+     - 0.878
+     - 0.828
+   * - ff_cold
+     - 0.849
+     - 0.794
+   * - ff_hot
+     - 0.807
+     - 0.742

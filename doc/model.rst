@@ -56,8 +56,8 @@ decks below, fits the parameters with measure/model.py, then simulates the compi
      - three tones at -40 dBm, then two tones at 5.4 and 5.6 GHz
      - c3, from the products at 5.2 and 5.8 GHz and the gain change of the tones
 
-The high-gain two-tone run uses -26 dBm a tone and is read over 70 to 75 ns, after five time constants of the
-base bias at the slowest corner. The low-gain run uses 0 dBm a tone and is read over 2 to 7 ns, since the pad
+The high-gain two-tone run uses -26 dBm a tone and is read over 30 to 35 ns, after about three time constants
+of the base bias at the slowest corner, when the droop under the tones is within a few percent of its end. The low-gain run uses 0 dBm a tone and is read over 2 to 7 ns, since the pad
 has no bias to settle. Each product is referred to v_c through the model's own input and output networks, so
 c3 reproduces the transistors' carrier-to-product ratio whatever the small gain error. c3 is positive when
 the tones' gain fell in the two-tone run, or moved by less than the fit resolves (below).

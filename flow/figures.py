@@ -12,6 +12,7 @@ CORNERS = ("slow", "fast")
 RULE = "=" * 74
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 CORNER = re.compile(r"^Corner: (\S+)\s*$")
+CLOCK_GATE = re.compile(r"^\s*sg13g2_lgcp_1\s", re.MULTILINE)
 # the report prints two decimals
 AGREEMENT_NS = 0.006
 
@@ -101,8 +102,16 @@ def route_violations(work):
     return count
 
 
+def check_clock_gate(work):
+    netlist = read(work / "results" / RUN / "6_final.v")
+    count = len(CLOCK_GATE.findall(netlist))
+    if count != 1:
+        raise FlowReportError(f"the final netlist holds {count} sg13g2_lgcp_1 clock gates, not 1")
+
+
 def figures(work):
     check_corners(read(work / "logs" / RUN / "6_report.log"))
+    check_clock_gate(work)
     setup, setup_corner = slack(work, "max", "finish__timing__setup__ws")
     hold, hold_corner = slack(work, "min", "finish__timing__hold__ws")
     return {

@@ -27,6 +27,25 @@ set_input_delay -clock clk -min 0.0 [get_ports {en gain_sel}]
 set_input_delay -clock clk -max [expr {$clk_period / 2}] [get_ports rst_n]
 set_input_delay -clock clk -min 0.0 [get_ports rst_n]
 
+# PD is asynchronous too, asserted at any time and released by the SoC's power control.
+# It clears the flops directly and drives the clock gate's enable, so it is given the
+# same budget: recovery and removal at the flops, and the gate's setup and hold, are then
+# timed as for RST_N rather than left out.
+set_input_delay -clock clk -max [expr {$clk_period / 2}] [get_ports pd]
+set_input_delay -clock clk -min 0.0 [get_ports pd]
+
+# PD also stops CLK at the IP's input through the AND clock_stop, ahead of the latch-based
+# clock_gate. STA infers a clock-gating check on that AND, which would hold PD still while CLK
+# is high. PD may move at any phase there: rising, it cuts a pulse short while it resets every
+# flop; falling, clock_gate's enable follows two gates later, so its latch closes on the old
+# enable and the gated clock waits for the next full pulse. That one check is not timed; PD's
+# path to clock_gate's enable keeps its setup and hold check above.
+set_false_path -through [get_pins clock_stop/B]
+
+# The flop that records whether PD or RST_N was released last is clocked by RST_N's
+# rising edge, which is no clock here, so its output is not timed. The synchroniser reads
+# it no earlier than the second CLK edge after it can change.
+
 # CORE_ON and BYP_ON drive the analog switch drivers beside the logic, which need
 # only a settled level, so a fifth of the period covers the wire and their input.
 set_output_delay -clock clk -max [expr {$clk_period / 5}] [get_ports {core_on byp_on}]

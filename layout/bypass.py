@@ -7,6 +7,7 @@ HEIGHT = 104.0
 PITCH = 0.51
 
 GATE_RESISTOR = 40
+CIN_SIDE = 45
 PORT_BLEED = 28
 
 
@@ -114,10 +115,11 @@ def draw(layout):
     strap(cell, outer)
 
     # input coupling capacitor
-    place(cell, "cmim", {"w": "52u", "l": "52u"}, db.DTrans(db.DVector(16.1, 48.0)))
+    place(cell, "cmim", {"w": f"{CIN_SIDE}u", "l": f"{CIN_SIDE}u"}, db.DTrans(db.DVector(16.1, 48.0)))
     via(cell, "Metal2", "TopMetal1", 12.95, 59.35)
-    box(cell, "TopMetal1", 12.0, 58.5, 16.4, 60.2)
+    box(cell, "TopMetal1", 12.0, 58.5, 17.2, 60.2)
     base_in = box(cell, "Metal5", 20.0, 100.0, 30.0, HEIGHT)
+    box(cell, "Metal5", 20.0, 48.0 + CIN_SIDE, 30.0, 100.0)
 
     # input gate resistor
     resistor(cell, db.DTrans(db.DVector(6.02, 71.6)), 0.5, 19)

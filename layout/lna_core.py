@@ -14,7 +14,7 @@ OUTPUT = os.environ.get("LAYOUT_OUT", "build/gds/lna_core.gds")
 
 # region origins: the bypass strip at the bottom, the amplifier above it, the supply on top
 # the amplifier sits right of the strip's rfout end, so its rfout riser clears the strip,
-# and the supply sits so that its iref, pref and vcas pins line up with the amplifier's
+# and the supply sits so that its iref, ccol and vcas pins line up with the amplifier's
 BYPASS = db.DVector(0, 0)
 AMP = db.DVector(12, 112)
 SUPPLY = db.DVector(48.4, 240)
@@ -79,8 +79,8 @@ def main():
     box(top, "Metal5", supply_vss.left, gap_high - 1, supply_vss.right, supply_vss.top)
     via(top, "Metal4", "Metal5", supply_vss.center().x, gap_high, 8, 2)
 
-    # iref, pref and vcas, supply to amplifier, jogging in the gap on metal3
-    jogs = {"iref": gap_high - 6, "pref": gap_high + 2, "vcas": gap_high}
+    # iref, ccol and vcas, supply to amplifier, jogging in the gap on metal3
+    jogs = {"iref": gap_high - 6, "ccol": gap_high + 2, "vcas": gap_high}
     for net, y in jogs.items():
         upper, lower = pin(high, net, 1 if net == "iref" else 0), pin(middle, net)
         x_upper, x_lower = upper.center().x, lower.center().x
@@ -127,19 +127,24 @@ def main():
     via(top, "Metal4", "Metal5", BYPASS_ON_X, byp_y, 2, 2)
     run(top, "Metal5", BYPASS_ON_X, byp_y, BYPASS_ON_X, supply_top.top - 2)
 
+    # vdd to the cascode gate and tank clamp, down through the gap on metal5
+    feed, cascode = pin(high, "vdd_out"), pin(middle, "vdd")
+    box(top, "Metal5", cascode.left, cascode.bottom, cascode.right, feed.top)
+
     # ports
     port(top, "rfin", "TopMetal2", pin(low, "rfin"))
     port(top, "rfout", "TopMetal2", strip)
     for net in ("base_in", "base", "emit", "tank"):
         port(top, net, "TopMetal2", pin(middle, net))
     for net, layer in (("vdd", "TopMetal2"), ("vss", "Metal5"), ("vdd_lv", "Metal3"), ("core_on", "Metal3"),
-                       ("iref", "Metal3")):
+                       ("iref", "Metal3"), ("pd", "Metal4")):
         port(top, net, layer, pin(high, net))
     port(top, "byp_on", "Metal5", db.DBox(BYPASS_ON_X - 1, supply_top.top - 4, BYPASS_ON_X + 1, supply_top.top))
 
-    # probed inner nets: the tap for the modes bench, q1's collector for vce_hg
-    for net, layer, point in amp.PROBES:
-        label(top, layer, net, point.x + AMP.x, point.y + AMP.y)
+    # probed inner nets: the tap for the modes bench, q1's collector for vce_hg, the enables for enable_trip
+    for region, origin in ((amp, AMP), (supply, SUPPLY)):
+        for net, layer, point in region.PROBES:
+            label(top, layer, net, point.x + origin.x, point.y + origin.y)
 
     layout.write(OUTPUT)
 

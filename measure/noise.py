@@ -151,3 +151,43 @@ def fit_noise_parameters(source_admittance, noise_factor, reference_ohms=50.0):
 
     yopt = complex(gopt, bopt) / reference_ohms
     return NoiseParameters(fmin=float(fmin), rn=float(rn * reference_ohms), yopt=yopt)
+
+
+
+def read_noise_contributions(path, source_ohms):
+    """Each device's share of the noise factor less one, from 'print all' after a one-point .noise.
+
+    The summary gives every generator's output density in V/sqrt(Hz). A device's total is an entry that
+    no other entry's name begins, its mechanisms carry a suffix after an underscore or a space.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    if not source_ohms > 0:
+        raise MeasurementError(f"source resistance {source_ohms} ohm is not positive")
+    entries = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.strip().rpartition(" = ")
+        if not equals:
+            raise MeasurementError(f"{path}:{number}: {line.strip()!r} is not 'name = value'")
+        try:
+            entries[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: {value!r} is not a number") from None
+
+    for needed in ("inoise_spectrum", "onoise_spectrum"):
+        if not entries.get(needed, 0) > 0:
+            raise MeasurementError(f"{path}: no positive {needed}")
+
+    names = [name[len("onoise_"):] for name in entries if name.startswith("onoise_") and name != "onoise_spectrum"]
+    devices = [name for name in names if not any(name.startswith((other + "_", other + " ")) for other in names)]
+    output = sum(entries[f"onoise_{name}"] ** 2 for name in devices)
+    if abs(output / entries["onoise_spectrum"] ** 2 - 1) > 1e-3:
+        raise MeasurementError(f"{path}: the devices add up to {output / entries['onoise_spectrum'] ** 2:.4f} "
+                               "of the output noise")
+
+    gain = entries["onoise_spectrum"] / entries["inoise_spectrum"]
+    source = 4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms
+    return {name: (entries[f"onoise_{name}"] / gain) ** 2 / source for name in devices}

@@ -39,7 +39,7 @@ def main():
     with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
         results = list(pool.map(point, *zip(*jobs)))
 
-    print("lna at 5.5 GHz on the extracted core, read over 70 to 80 ns after the tone starts")
+    print("lna at 5.5 GHz on the extracted core, read over 30 to 40 ns after the tone starts")
     print(f"{'corner':8s}  {'gain dB':>7s}  {'compression at -22 dBm':>22s}  {'input P1dB dBm':>14s}")
     for corner in CORNERS:
         tones = {dbm: amplitudes for name, dbm, amplitudes in results if name == corner}

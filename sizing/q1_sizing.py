@@ -166,7 +166,7 @@ def lna_cells(folder, cbe_side_um, base_nh):
 
 FIXTURE = f""".param iref_current=0.25m
 .include {ROOT}/benches/supplies.sp
-xdut rfin rfout iref core_on byp_on vdd vdd_lv 0 lna
+xdut rfin rfout iref core_on byp_on 0 vdd vdd_lv 0 lna
 vcore core_source 0 {{vdd_lv}}
 rcore core_source core_on 1k
 rbypass byp_on 0 1k
@@ -233,8 +233,8 @@ print density
 
 
 # the tone's rectified base current lowers vbe through rb, so tones are read after
-# five time constants of the base bias (bias_settling gives them)
-SETTLED = (70e-9, 80e-9)
+# about three time constants of the base bias (bias_settling gives them)
+SETTLED = (30e-9, 40e-9)
 
 
 def lna_tone(folder, corner, dbm, stop=SETTLED[1], probe_vbe=False):

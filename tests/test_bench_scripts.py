@@ -124,3 +124,45 @@ def test_modes_garbled(tmp_path):
     result = run_script("modes.py", tmp_path)
     assert result.returncode != 0
     assert "columns" in result.stderr
+
+
+def write_wake(path, ready_gain_db, settled_gain_db, ready_at=502.6e-9, burst_ends=527e-9):
+    time = np.arange(0, 830e-9, 10e-12)
+    pd = 1.2 * (1 - step(time, [(110e-9, 1)]))
+    ready = 1.2 * step(time, [(ready_at, 1)])
+    burst = step(time, [(492e-9, 1), (burst_ends, 0), (792e-9, 1), (827e-9, 0)])
+    tone = 0.02 * np.sin(2 * np.pi * TONE_HZ * time) * burst
+    gain = np.where(time < 700e-9, 10 ** (ready_gain_db / 20), 10 ** (settled_gain_db / 20)) / 2
+    table = np.column_stack([time, tone, gain * tone, ready, pd, np.full_like(time, 1.2), np.full_like(time, 0.8)])
+    np.savetxt(path, table, header="time v(tone) v(rfout) v(ready) v(pd) v(vdd_lv) v(iref)", comments="")
+
+
+def test_wake_time_and_gain_error(tmp_path):
+    write_wake(tmp_path / "wake.txt", 17.3, 17.6)
+    result = run_script("wake.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["wake_time_ns"] == pytest.approx(392.6, abs=0.05)
+    assert values["gain_ready_db"] == pytest.approx(17.3, abs=0.02)
+    assert values["gain_settled_db"] == pytest.approx(17.6, abs=0.02)
+    assert values["gain_error_db"] == pytest.approx(0.3, abs=0.02)
+
+
+def test_wake_gain_error_either_way(tmp_path):
+    write_wake(tmp_path / "wake.txt", 17.6, 17.3)
+    values = figures(run_script("wake.py", tmp_path).stdout)
+    assert values["gain_error_db"] == pytest.approx(0.3, abs=0.02)
+
+
+def test_wake_ready_outside_the_burst(tmp_path):
+    write_wake(tmp_path / "wake.txt", 17.6, 17.6, ready_at=520e-9)
+    result = run_script("wake.py", tmp_path)
+    assert result.returncode != 0
+    assert "not whole" in result.stderr
+
+
+def test_wake_without_ready(tmp_path):
+    write_wake(tmp_path / "wake.txt", 17.6, 17.6, ready_at=1e-6)
+    result = run_script("wake.py", tmp_path)
+    assert result.returncode != 0
+    assert "READY rising" in result.stderr

@@ -106,3 +106,30 @@ def test_number_text():
     assert datasheet.number(-13.853, 1) == "-13.9"
     assert datasheet.number(float("inf"), 2) == "infinite"
     assert datasheet.number(None, 2) == ""
+
+
+def overdrive_record(path, corners, scale=0.5):
+    lines = ["corner,mode,figure,value_v,limit_v,device,terminals,time_ns"]
+    limits = {"lv_max_v": 1.5, "hv_max_v": 3.63, "vce_max_v": 1.5, "vbe_reverse_max_v": 1.0, "vcb_max_v": 3.8}
+    for corner in corners:
+        for mode in ("high_gain", "off"):
+            for figure, limit in limits.items():
+                value = limit * (scale * 3 if (corner, mode, figure) == ("ff_cold", "high_gain", "hv_max_v") else scale)
+                lines.append(f"{corner},{mode},{figure},{value:.4f},{limit},xdut.xcore.xamp.xm3,d-b,31.0")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_overdrive_maxima_names_the_class_over_its_limit(tmp_path):
+    corners = ["tt", "ff_cold"]
+    overdrive_record(tmp_path / "record.csv", corners)
+    rows, modes = datasheet.overdrive_maxima(tmp_path / "record.csv", corners)
+    assert modes == ["high_gain", "off"]
+    hv = next(row for row in rows if row[0].startswith("sg13_hv"))
+    assert hv[3] == "ff_cold, high gain" and hv[5] == "over"
+    assert all(row[5] == "within" for row in rows if row is not hv)
+
+
+def test_overdrive_record_lacking_a_corner_fails(tmp_path):
+    overdrive_record(tmp_path / "record.csv", ["tt"])
+    with pytest.raises(datasheet.DatasheetError, match="lacks corners"):
+        datasheet.overdrive_maxima(tmp_path / "record.csv", ["tt", "ff_cold"])

@@ -12,14 +12,19 @@ VIOLATION = ("violation type: Metal Spacing\n\tsrcs: net:_006_\n"
              "\tbbox = (86.6200, 54.1400) - (86.6300, 54.6250) on Layer Metal2\n")
 LIBERTY = ("read_liberty -corner slow /flow/lib/sg13g2_stdcell_slow_1p08V_125C.lib\n"
            "read_liberty -corner fast /flow/lib/sg13g2_stdcell_fast_1p32V_m40C.lib\n")
+GATE = " sg13g2_lgcp_1 clock_gate (.GATE(_000_),\n    .CLK(clk),\n    .GCLK(gated_clk));\n"
+NETLIST = "module lna_ctrl (clk);\n" + GATE + " sg13g2_dfrbpq_1 ready_reg (.CLK(gated_clk));\nendmodule\n"
 
 
 def write_run(work, finish=FINISH, setup=11.3814, hold=0.113158, drc="", drc_count=0,
-              liberty=LIBERTY, routed=True):
+              liberty=LIBERTY, routed=True, netlist=NETLIST):
     reports = work / "reports" / figures.RUN
     logs = work / "logs" / figures.RUN
+    results = work / "results" / figures.RUN
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
+    results.mkdir(parents=True)
+    (results / "6_final.v").write_text(netlist)
     (reports / "6_finish.rpt").write_text(finish)
     (reports / "5_route_drc.rpt").write_text(drc)
     (logs / "6_report.log").write_text(liberty)
@@ -78,6 +83,8 @@ def test_route_violations_counted(tmp_path):
     (dict(drc="garbled\n"), "not readable"),
     (dict(drc=VIOLATION, drc_count=0), "report lists 1"),
     (dict(routed=False), "did not finish"),
+    (dict(netlist=NETLIST.replace(GATE, "")), "holds 0 sg13g2_lgcp_1"),
+    (dict(netlist=NETLIST.replace(GATE, GATE * 2)), "holds 2 sg13g2_lgcp_1"),
 ])
 def test_bad_run_fails(tmp_path, change, message):
     with pytest.raises(FlowReportError, match=message):
@@ -85,7 +92,8 @@ def test_bad_run_fails(tmp_path, change, message):
 
 
 @pytest.mark.parametrize("name", ["reports/{run}/6_finish.rpt", "reports/{run}/5_route_drc.rpt",
-                                  "logs/{run}/6_report.json", "logs/{run}/5_2_route.json"])
+                                  "logs/{run}/6_report.json", "logs/{run}/5_2_route.json",
+                                  "results/{run}/6_final.v"])
 def test_missing_file_fails(tmp_path, name):
     work = write_run(tmp_path)
     (work / name.format(run=figures.RUN)).unlink()

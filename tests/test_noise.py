@@ -91,3 +91,29 @@ def test_garbled_noise_file(tmp_path):
     path.write_text(" 5.15e9 1.9e-9\n 5.85e9 0\n")
     with pytest.raises(MeasurementError, match="zero or negative"):
         noise.read_noise(path)
+
+
+def test_contributions_by_device():
+    shares = noise.read_noise_contributions(CASES / "noise_contributions.txt", 50)
+    assert set(shares) == {"q.xdut.xq1.qnpn", "n.xdut.xrb.nr1"}
+    assert shares["q.xdut.xq1.qnpn"] == pytest.approx(0.3, rel=1e-6)
+    assert shares["n.xdut.xrb.nr1"] == pytest.approx(0.1, rel=1e-6)
+
+    # the same densities against twice the source resistance give half the shares
+    assert noise.read_noise_contributions(CASES / "noise_contributions.txt", 100)["n.xdut.xrb.nr1"] == pytest.approx(0.05, rel=1e-6)
+
+
+def test_contributions_that_miss_a_device_or_a_number_fail(tmp_path):
+    lines = (CASES / "noise_contributions.txt").read_text().splitlines()
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(line for line in lines if "xrb" not in line) + "\n")
+    with pytest.raises(MeasurementError, match="add up"):
+        noise.read_noise_contributions(short, 50)
+
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines[:3] + ["onoise_n.xdut.xrb.nr1 = 4.1e-"] + lines[3:]) + "\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        noise.read_noise_contributions(garbled, 50)
+
+    with pytest.raises(MeasurementError, match="no such file"):
+        noise.read_noise_contributions(tmp_path / "absent.txt", 50)

@@ -1,0 +1,62 @@
+lna power-down and supply ramps, with lna_ctrl on the kit's standard cells
+
+.include ../cells/coil.sp
+.include ../cells/lna.sp
+.include reference_source.sp
+
+.param vdd=2.5 vdd_lv=1.2
+
+* zero-volt probes split each supply pin's current from the rest of the bench
+xdut rfin rfout iref_pin core_on byp_on pd vdd_pin vdd_lv_pin 0 lna
+vprobe_vdd vdd vdd_pin 0
+vprobe_lv vdd_lv vdd_lv_pin 0
+vprobe_iref iref iref_pin 0
+
+* the standard cells sit on vdd_lv alone and their inputs are driven to vdd_lv, so every node of theirs
+* stays between 0 V and the corner's vdd_lv, at most 1.32 V, and their devices are left out of the list
+xlogic clk rst_n pd en gain_sel core_on byp_on ready vdd_lv_logic 0 lna_ctrl
+vprobe_logic vdd_lv vdd_lv_logic 0
+
+* soc reference on the soc's side of the route, so its own diode current stays out of the probes
+xreference iref supply 0 reference_source
+
+* supplies through the route of supplies.sp
+.include route.sp
+
+* supply ramps of 200 ns: vdd up at 50 ns, vdd_lv up at 500 ns and down at 1600 ns with vdd staying
+* the reverse order runs in power_down_lv_first.sp, since a vdd ramp down here, with the logic
+* unpowered, stalled the solver at -40 C
+vsupply supply 0 pwl(0 0 50n 0 250n {vdd})
+vlow vdd_lv 0 pwl(0 0 500n 0 700n {vdd_lv} 1600n {vdd_lv} 1800n 0)
+
+* controller pins through 100 ohm, each falling with vdd_lv
+* reset is held through every ramp and released at 1000 ns with high gain requested, pd rises at 1300 ns
+* clk runs from 1000 to 1615 ns and from 1975 to 2115 ns, through both power-down states
+* it stops during the ramps, since every edge costs a solve of the whole logic
+vclock_first clock_source clock_middle pulse(0 {vdd_lv} 1002.5n 200p 200p 12.3n 25n 25)
+vclock_second clock_middle 0 pulse(0 {vdd_lv} 1977.5n 200p 200p 12.3n 25n 6)
+vreset reset_source 0 pwl(0 0 1000n 0 1001n {vdd_lv} 1600n {vdd_lv} 1800n 0)
+vpd pd_source 0 pwl(0 0 1300n 0 1301n {vdd_lv} 1600n {vdd_lv} 1800n 0)
+venable enable_source 0 pwl(0 0 500n 0 700n {vdd_lv} 1600n {vdd_lv} 1800n 0)
+rclock clock_source clk 100
+rreset reset_source rst_n 100
+rpd pd_source pd 100
+renable enable_source en 100
+rgain enable_source gain_sel 100
+
+rsource rfin 0 50
+rload rfout 0 50
+
+* reltol=1e-4 because the default read the clock gate's current in power-down 12% low
+* (0.440 against 0.498 uA at tt on the schematic, and 0.497 uA at 1e-5)
+* rshunt puts 1 pS on every node, so that KLU finds the extracted core's operating point, which it
+* read as singular at 2.75 V after the cascode divider was added; at most 2.75 pA a node
+.options method=gear reltol=1e-4 klu rshunt=1e12
+
+.control
+set filetype=binary
+tran 100p 2100n 0 2n
+write power_down.raw
+.endc
+
+.end
