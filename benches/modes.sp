@@ -48,10 +48,10 @@ acontrols [core_on_d byp_on_d ready_d] [core_on byp_on ready] control_output
 * give the outputs a flip-flop's clock-to-output delay in place of the 1 ns default
 .model lna_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lna_ctrl.vvp"] delay=100p
 
-* rshunt puts 1 pS on every node and gmin 100 pS across every junction, so that KLU finds the operating
-* point, which it read as singular after the cascode divider was added (tt at 2.75 V extracted, and low gain
-* at ff_hot on the schematic); neither moves a signal figure
-.options klu rshunt=1e12 gmin=1e-10
+* rshunt puts 100 pS on every node and gmin 1 nS across every junction, so that KLU finds the operating
+* point, which it read as singular after the cascode divider was added (vce_hg at tt and 2.75 V and modes at
+* ss_hot, extracted; low gain at ff_hot on the schematic); neither moves a signal figure
+.options klu rshunt=1e10 gmin=1e-9
 
 .control
 save v(tone) v(rfout) v(ready) v(core_on) v(byp_on) v(vdd_lv) v(xdut.xcore.tap)

@@ -33,10 +33,10 @@ vtone tone 0 dc 0 sin(0 {tone_peak} {tone_frequency})
 rsource tone rfin 50
 rload rfout 0 50
 
-* rshunt puts 1 pS on every node and gmin 100 pS across every junction, so that KLU finds the operating
-* point, which it read as singular after the cascode divider was added (tt at 2.75 V extracted, and low gain
-* at ff_hot on the schematic); neither moves a signal figure
-.options method=gear reltol=1e-4 klu rshunt=1e12 gmin=1e-10
+* rshunt puts 100 pS on every node and gmin 1 nS across every junction, so that KLU finds the operating
+* point, which it read as singular after the cascode divider was added (vce_hg at tt and 2.75 V and modes at
+* ss_hot, extracted; low gain at ff_hot on the schematic); neither moves a signal figure
+.options method=gear reltol=1e-4 klu rshunt=1e10 gmin=1e-9
 
 * the tone's rectified base current moves the bias with the time constant of rb against cin, so the
 * device voltages are read from 30 to 35 ns, and nothing before 30 ns is stored

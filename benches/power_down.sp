@@ -47,11 +47,12 @@ rgain enable_source gain_sel 100
 rsource rfin 0 50
 rload rfout 0 50
 
-* reltol=1e-4 because the default read the clock gate's current in power-down 12% low
-* (0.440 against 0.498 uA at tt on the schematic, and 0.497 uA at 1e-5)
+* the default reltol of 1e-3: with CLK stopped at the AND ahead of the clock gate the power-down current is
+* leakage, which it reads as well as 1e-4 does, and at 1e-4 the step collapsed on Q1's base at ss_cold as
+* the bias started (1.05 us)
 * rshunt puts 1 pS on every node, so that KLU finds the extracted core's operating point, which it
 * read as singular at 2.75 V after the cascode divider was added; at most 2.75 pA a node
-.options method=gear reltol=1e-4 klu rshunt=1e12
+.options method=gear klu rshunt=1e12
 
 .control
 set filetype=binary

@@ -30,10 +30,10 @@ rload rfout 0 50
 
 * gear at a 5 ps limit put the products 10 dB high at tt; trapezoidal steps of 4 ps agree within
 * 0.35 dB with gear at 2.5 ps and take 5.6 minutes against 7.2
-* rshunt puts 1 pS on every node and gmin 100 pS across every junction, so that KLU finds the operating
-* point, which it read as singular after the cascode divider was added (tt at 2.75 V extracted, and low gain
-* at ff_hot on the schematic); neither moves a signal figure
-.options method=trap reltol=1e-4 klu rshunt=1e12 gmin=1e-10
+* rshunt puts 100 pS on every node and gmin 1 nS across every junction, so that KLU finds the operating
+* point, which it read as singular after the cascode divider was added (vce_hg at tt and 2.75 V and modes at
+* ss_hot, extracted; low gain at ff_hot on the schematic); neither moves a signal figure
+.options method=trap reltol=1e-4 klu rshunt=1e10 gmin=1e-9
 
 * every tone is a multiple of 100 MHz, so a 10 ns window holds whole periods of each
 * the two-tone run is read over 30 to 35 ns, about three base-bias time constants after the tones start

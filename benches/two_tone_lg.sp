@@ -29,10 +29,10 @@ rsource tone rfin 50
 rload rfout 0 50
 
 * trapezoidal steps, as in high gain; the pad's products agree within 0.3 dB with gear at 2.5 ps
-* rshunt puts 1 pS on every node and gmin 100 pS across every junction, so that KLU finds the operating
-* point, which it read as singular after the cascode divider was added (tt at 2.75 V extracted, and low gain
-* at ff_hot on the schematic); neither moves a signal figure
-.options method=trap reltol=1e-4 klu rshunt=1e12 gmin=1e-10
+* rshunt puts 100 pS on every node and gmin 1 nS across every junction, so that KLU finds the operating
+* point, which it read as singular after the cascode divider was added (vce_hg at tt and 2.75 V and modes at
+* ss_hot, extracted; low gain at ff_hot on the schematic); neither moves a signal figure
+.options method=trap reltol=1e-4 klu rshunt=1e10 gmin=1e-9
 
 * every tone is a multiple of 100 MHz, so a 10 ns window holds whole periods of each
 * the pad has no bias to settle, so the two-tone run is read over 2 to 7 ns
