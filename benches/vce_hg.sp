@@ -29,10 +29,10 @@ rload rfout 0 50
 
 bvce vce 0 v=v(xdut.xcore.col)-v(xdut.emit)
 
-* rshunt puts 100 pS on every node and gmin 1 nS across every junction, so that KLU finds the operating
-* point, which it read as singular after the cascode divider was added (vce_hg at tt and 2.75 V and modes at
-* ss_hot, extracted; low gain at ff_hot on the schematic); neither moves a signal figure
-.options method=gear reltol=1e-4 klu rshunt=1e10 gmin=1e-9
+* the sparse solver, since KLU lost this deck's operating point at tt and 2.75 V on the extracted core after
+* the cascode divider was added, even with 100 pS on every node and gmin at 1 nS; rshunt and gmin stay as in
+* the other signal decks
+.options method=gear reltol=1e-4 sparse rshunt=1e10 gmin=1e-9
 
 * the tone's rectified base current lowers vbe through rb, with the time constant of rb against cin
 * (near 10 ns at tt and 11 ns at ss_cold), so the -22 dBm figures are read over 30 to 40 ns, after about

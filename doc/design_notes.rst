@@ -252,9 +252,13 @@ KLU and the divider
 With the divider drawn, vce_hg at tt and 2.75 V on the extracted core lost its operating point: KLU reported
 a singular matrix, then gmin and source stepping failed. The same deck converged with the sparse solver, and
 with KLU once ``rshunt=1e12`` put 1 pS from every node to ground. The low-gain two-tone deck at ff_hot on the
-schematic still failed with that alone, and converged with ``gmin=1e-10`` beside it. The signal decks carry
-both options; power_down and power_down_lv_first carry rshunt alone, since gmin across every junction would
-add to the leakage that they measure, and rshunt adds at most 2.75 pA a node against the 1 uA of pd_current.
+schematic still failed with that, and in the first CI run of the change modes failed at ss_hot (extracted)
+with ``gmin=1e-10`` beside it. With 100 pS on every node and gmin at 1 nS (``rshunt=1e10 gmin=1e-9``) all
+three found their operating point, and the signal decks now carry those options; they load no node by more
+than 1 nS against the 50 ohm ports. power_down and power_down_lv_first keep 1 pS alone, since their figure is
+the leakage itself. In the same CI run power_down lost its step on Q1's base at ss_cold as the bias started
+(1.05 us): at the default relative tolerance, 1e-3 for 1e-4, it ran through, and with CLK stopped at the AND
+the current it reads is leakage.
 
 The clock gate's own clock inverters
 ------------------------------------
