@@ -172,9 +172,48 @@ def corner_value(header, name):
     return value
 
 
+# solver settings, the deck's own first: a run whose step collapses (the bias start at ss_cold, the tank clamp as
+# vdd_lv rises at ff_cold) is run again with the next, and the run fails only when every one has failed
+SETTINGS = [
+    None,
+    (".options method=gear klu rshunt=1e12", "2n"),
+    (".options method=gear reltol=1e-4 klu rshunt=1e12", "0.5n"),
+    (".options method=gear reltol=1e-4 sparse rshunt=1e12", "0.5n"),
+]
+
+
+def with_setting(deck, setting):
+    """The configured deck with another options line and step limit, or as it is for None."""
+    if setting is None:
+        return
+    options, step = setting
+    lines = deck.read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith(".options ")]
+    runs = [index for index, line in enumerate(lines) if line.strip().startswith("tran ")]
+    if len(found) != 1 or len(runs) != 1:
+        raise MeasurementError(f"{deck} holds {len(found)} options lines and {len(runs)} tran lines, not one each")
+    lines[found[0]] = options
+    words = lines[runs[0]].split()
+    if len(words) != 5:
+        raise MeasurementError(f"{deck}: the tran line '{lines[runs[0]].strip()}' has no step limit")
+    lines[runs[0]] = " ".join(words[:4] + [step])
+    deck.write_text("\n".join(lines) + "\n")
+
+
 def run_deck(source, folder, header, netlist, includes, saves):
-    deck = configured_deck(source, folder / source.stem, header, netlist, includes, saves)
-    run_ngspice(deck, [f"{source.stem}.raw"])
+    failures = []
+    for setting in SETTINGS:
+        deck = configured_deck(source, folder / source.stem, header, netlist, includes, saves)
+        with_setting(deck, setting)
+        try:
+            run_ngspice(deck, [f"{source.stem}.raw"])
+            break
+        except MeasurementError as error:
+            failures.append(str(error))
+    else:
+        raise MeasurementError(" | ".join(failures))
+    if failures:
+        print(f"power_down: {source.stem} ran with setting {len(failures) + 1} after: {failures[-1]}", file=sys.stderr)
     waves = devices.read_raw(deck.parent / f"{source.stem}.raw")
     missing = [name for name in PROBES + [f"v({pin})" for pin in PINS] if name not in waves]
     if missing:

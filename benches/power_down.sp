@@ -47,16 +47,15 @@ rgain enable_source gain_sel 100
 rsource rfin 0 50
 rload rfout 0 50
 
-* the default reltol of 1e-3 and steps of 0.5 ns at most: at 1e-4 the step collapsed on Q1's base at ss_cold
-* as the bias started (1.05 us), and at 1e-3 with 2 ns steps on the tank clamp at ff_cold as vdd_lv rose
-* (0.58 us); with CLK stopped at the AND ahead of the clock gate the power-down current is leakage
+* reltol=1e-4 with 2 ns steps, the fastest setting that ran through at most corners; power_down.py runs the
+* deck again with other settings where the step collapses (doc/design_notes.rst)
 * rshunt puts 1 pS on every node, so that KLU finds the extracted core's operating point, which it
 * read as singular at 2.75 V after the cascode divider was added; at most 2.75 pA a node
-.options method=gear klu rshunt=1e12
+.options method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
 set filetype=binary
-tran 100p 2100n 0 0.5n
+tran 100p 2100n 0 2n
 write power_down.raw
 .endc
 

@@ -255,10 +255,20 @@ with KLU once ``rshunt=1e12`` put 1 pS from every node to ground. The low-gain t
 schematic still failed with that, and in the first CI run of the change modes failed at ss_hot (extracted)
 with ``gmin=1e-10`` beside it. With 100 pS on every node and gmin at 1 nS (``rshunt=1e10 gmin=1e-9``) all
 three found their operating point, and the signal decks now carry those options; they load no node by more
-than 1 nS against the 50 ohm ports. power_down and power_down_lv_first keep 1 pS alone, since their figure is
-the leakage itself. In the same CI run power_down lost its step on Q1's base at ss_cold as the bias started
-(1.05 us): at the default relative tolerance, 1e-3 for 1e-4, it ran through, and with CLK stopped at the AND
-the current it reads is leakage.
+than 1 nS against the 50 ohm ports. In the second CI run vce_hg at tt and 2.75 V lost its operating point again
+with Rb back at 3 kohm; the sparse solver found it with or without those options, at about 1.8 times KLU's
+time on a modes run (26 against 14 s for 60 ns at ss_hot), so vce_hg alone now uses it. power_down and
+power_down_lv_first keep 1 pS alone, since their figure is the leakage itself.
+
+power_down's transient lost its step in three CI runs, each time at a cold corner and at a different point:
+on Q1's base at ss_cold as the bias started (1.05 us, relative tolerance 1e-4, 2 ns steps), on the tank clamp
+at ff_cold as VDD_LV rose (0.58 us, 1e-3, 2 ns), and on the tank clamp at ss_cold (1.12 us, 1e-3, 0.5 ns).
+Scratch runs of those decks ran through with other settings (1e-3 with 2 ns steps past the first point, 1e-4
+with 0.5 ns steps through the whole ff_cold run in 12 minutes), but no one setting was seen to pass every case.
+The deck keeps 1e-4 with 2 ns steps, and power_down.py runs it again with the next of three other settings
+(1e-3 with 2 ns steps, 1e-4 with 0.5 ns steps, then the sparse solver) when ngspice fails; the run fails only
+when all four have, and it says on stderr when a deck needed another setting. With CLK stopped at the AND
+the current it reads is leakage, a DC figure.
 
 The clock gate's own clock inverters
 ------------------------------------

@@ -127,3 +127,19 @@ def test_corner_value_takes_the_last(tmp_path):
     assert power_down.corner_value(header, "vdd") == 2.25
     with pytest.raises(MeasurementError, match="vdd_lv"):
         power_down.corner_value(header, "vdd_lv")
+
+
+def test_with_setting_replaces_options_and_step(tmp_path):
+    deck = tmp_path / "power_down.sp"
+    deck.write_text("title\n.options method=gear klu rshunt=1e12\n.control\ntran 100p 2100n 0 0.5n\n.endc\n.end\n")
+    power_down.with_setting(deck, (".options method=gear reltol=1e-4 sparse rshunt=1e12", "2n"))
+    lines = deck.read_text().splitlines()
+    assert lines[1] == ".options method=gear reltol=1e-4 sparse rshunt=1e12"
+    assert lines[3] == "tran 100p 2100n 0 2n"
+
+
+def test_with_setting_needs_one_options_line(tmp_path):
+    deck = tmp_path / "power_down.sp"
+    deck.write_text("title\n.control\ntran 100p 2100n 0 0.5n\n.endc\n.end\n")
+    with pytest.raises(MeasurementError, match="0 options lines"):
+        power_down.with_setting(deck, (".options klu", "2n"))
