@@ -280,8 +280,9 @@ CLK at the input while PD is high, and no node behind it moves. The AND alone pu
 the gated clock when PD fell with CLK high, one clock earlier than the reference model expects, and the
 logic bench reported 387 failures. The latch-based gate stays behind the AND with its enable two gates later,
 so the latch closes on the old enable and the first edge after PD falls is a whole one; the logic bench
-then reports no failure. power_down reads 0.51 uA at tt and 0.81 uA at ff_hot (extracted), 0.50 and 0.76 uA
-of it in the logic.
+then reports no failure. power_down read 0.06 uA at tt and 0.81 uA at ff_hot in the first CI run of the change
+(extracted), 0.76 uA of the latter in the logic (``signoff sim`` at ff_hot); with the latch-based gate alone
+it had read 0.51 uA at tt.
 
 STA inferred a clock-gating check on the AND, which asked PD to hold still while CLK is high, and the flow
 reported a hold slack of -12.47 ns with delay cells inserted on PD's path. PD is asynchronous and may move at

@@ -208,7 +208,7 @@ A review of the signed-off core against the specification's later work (power-do
 gain-step calibration, and every device inside its limits in every state) gave the cases 20 to 34. The
 power-down cases are built and their figures follow; the calibration's cases (23, 26 to 29, 32 and 33) wait
 for lna_cal and its sequencer, listed in signoff/pending. Figures named "CI" come from the clean-clone CI
-run that the README names; "tt" figures from ``signoff sim signoff/lna.toml BENCH --corner tt`` on the same
+runs that the README names; "tt" figures from ``signoff sim signoff/lna.toml BENCH --corner tt`` on the same
 tree, extracted unless marked schematic.
 
 .. list-table::
@@ -225,7 +225,8 @@ tree, extracted unless marked schematic.
      - serious
      - The bias enable reaches the VDD domain through a shifter (lna_bias) whose three-NMOS stack is gated by
        VDD_LV itself, PD's complement and CORE_ON, with a long hv PMOS load, so its output defaults to off.
-       With VDD_LV removed and VDD up, power_down reads 0.063 uA in all (tt) and 0.047 uA (ff_hot). The
+       With VDD_LV removed and VDD up, power_down reads 0.063 uA in all at tt and 0.047 uA at ff_hot (``signoff
+       sim`` on the tree of 391a03d). The
        enable trips at VDD_LV = 0.872 V at tt and S_ref's control at 0.818 V, spread in the table below.
      - power_down (lv_removed and vdd_first windows, row pd_current); enable_trip
    * - 21
@@ -234,8 +235,8 @@ tree, extracted unless marked schematic.
      - An hv header (xhdr) on the Vcas mirror, opened by the bias enable, with a pull-down on pref; xqc's
        collector under an hv cascode whose gate sits on a divider of the headered supply (doc/design_notes.rst),
        which also holds it while it starves at the start and under a large tone. The largest npn VCE through
-       both ramps and power-down states is 1.11 V at tt and 1.37 V at ff_hot, and in every idle mode under
-       +5 dBm it is in the overdrive table of the README.
+       both ramps and power-down states is 1.09 V at tt (CI run of aa3a285) and 1.37 V at ff_hot (``signoff
+       sim`` on the tree of 391a03d), and under +5 dBm it is in the README's overdrive table.
      - power_down (row ramp_vce), ``make overdrive``
    * - 22
      - High gain, +5 dBm at 5.5 GHz: M2's VDS 3.33 V (tt) and 3.78 V (ff_cold), Q1's reverse VBE 1.34 and
@@ -243,18 +244,19 @@ tree, extracted unless marked schematic.
      - serious
      - M3 stacked on M2 with its gate on VDD shares the tank's swing; a clamp of two base-collector diodes
        holds the tank under VDD plus two VBE; an hv NMOS diode across Q1's base and emitter clamps the reverse
-       VBE. At tt under +5 dBm (extracted) Q1's reverse VBE is 0.83 V and the largest npn VCE 1.08 V. The
+       VBE. At tt under +5 dBm (extracted, tree of 391a03d with Rb at 1.5 kohm) Q1's reverse VBE is 0.83 V and the
+       largest npn VCE 1.08 V. The
        tank against M3's bulk (4.31 V) and the RF switches' gates against their bulk (1.88 V) stay over the
        limits, listed in signoff/pending with three attempts in doc/design_notes.rst. M3 and the clamps cost
        0.16 dB of NF at 5.5 GHz and tt on the schematic and 0.12 dB extracted (doc/noise.rst); the row nf_hg
-       moved from 1.72 to {NF_TT} dB at tt, and s21_hg from 16.39 to {S21_TT} dB (CI).
+       moved from 1.72 to 1.94 dB at tt, and s21_hg from 16.39 to 15.77 dB (CI run of aa3a285).
      - overdrive in CI (ff_cold both gains, ss_hot high gain); ``make overdrive``
    * - 24
      - Power-down with CLK running: each flop burns clock energy, 16 to 18 uA for lna_ctrl.
      - serious
      - PD stops CLK at the IP's input with an AND ahead of the latch-based gate (rtl/lna_ctrl.sv), and holds
        every flop in reset. The logic runs at transistor level on the kit's standard-cell SPICE in power_down:
-       0.51 uA in all at tt, 0.81 uA at ff_hot, against 1 uA.
+       0.06 uA in all at tt and 0.81 uA at ff_hot in the first CI run of the change (391a03d), against 1 uA.
      - power_down (row pd_current); fault_clock_gate_dropped
    * - 25
      - IREF while S_ref is open: an ideal source forces its current into the IP.

@@ -31,52 +31,54 @@ and was not regenerated for this design, since `make sweeps` was not rerun on it
 writes the power-down rows, the wake-up timing and the absolute maximum ratings. The tables below are this
 design's.
 
-The extracted figures come from `signoff run signoff/lna.toml` as CI runs it ({CI_RUN}), on the drawn
-lna_core, extracted with its wiring capacitance and placed in lna with its coils. Each cell gives the typical
+The extracted figures come from `signoff run signoff/lna.toml` as CI runs it, on clean clones of commits aa3a285 and 1b4d2b9, on the drawn
+lna_core, extracted with its wiring capacitance and placed in lna with its coils. The two commits differ only in power_down's solver settings. The run of
+aa3a285 was stopped in its spec rows when power_down lost its step at ss_cold, and that of 1b4d2b9 had not
+reached power_down, wake and overdrive when this was written, so those rows name the runs they come from. Each cell gives the typical
 (tt) figure and then the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot with its corner. The mismatch rows
 are 30 fixed-seed samples of the bias mirror at tt. The schematic was not rerun at the five corners for this
 design; schematic figures in doc/ name their own runs.
 
 | Row | Limit | Extracted | Status |
 |---|---|---|---|
-| S21, high gain, 5.15 to 5.85 GHz | at least 11 dB | {s21_hg} | {s21_hg:status} |
-| S21, high gain, lna_core.toml (s21_hg_drawn) | at least 11 dB | {core:s21_hg_drawn} | {core:s21_hg_drawn:status} |
-| S21, low gain | -6 to 0 dB | {s21_lg} | {s21_lg:status} |
-| S11, high gain | at most -8 dB | {s11_hg} | {s11_hg:status} |
-| S11, low gain | at most -8 dB | {s11_lg} | {s11_lg:status} |
-| Rollett K / \|delta\|, high gain, 0.1 to 20 GHz | K > 1, \|delta\| < 1 | {k_hg} / {delta_hg} | {k_hg:status} |
-| Rollett K / \|delta\|, low gain | K > 1, \|delta\| < 1 | {k_lg} / {delta_lg} | {k_lg:status} |
-| NF, high gain | at most 3.8 dB | {nf_hg} | {nf_hg:status} |
-| NF at typical (stretch) | at most 3.0 dB | {nf_hg_typical} | {nf_hg_typical:status} |
-| S21, high gain, bias-mirror mismatch | at least 11 dB | {s21_hg_mismatch} | {s21_hg_mismatch:status} |
-| NF, high gain, bias-mirror mismatch | at most 3.8 dB | {nf_hg_mismatch} | {nf_hg_mismatch:status} |
-| Q1 VCE, DC, 2.75 V, -22 dBm at 5.5 GHz | at most 1.5 V | {vce_dc} | {vce_dc:status} |
-| Q1 VCE, peak, same conditions | at most 1.5 V | {vce_peak} | {vce_peak:status} |
-| Power, high gain, every supply and IREF | at most 22 mW | {power} | {power:status} |
-| Modes under lna_ctrl (high gain, low gain, off) | 3 of 3 | {function} | {function:status} |
-| Power-down current, VDD, VDD_LV and IREF, CLK running, PD high or VDD_LV absent | at most 1 uA | {pd_current} | {pd_current:status} |
-| Gain at READY after PD falls, against settled | within 0.2 dB | {wake_gain} | {wake_gain:status} |
-| PD falling to READY, high gain | at most 500 ns | {wake_time} | {wake_time:status} |
-| Supply ramps and power-down: sg13_lv, any two terminals (project) | at most 1.5 V | {ramp_lv_voltage} | {ramp_lv_voltage:status} |
-| Same: sg13_hv (project) | at most 3.63 V | {ramp_hv_voltage} | {ramp_hv_voltage:status} |
-| Same: npn13G2 VCE (project) | at most 1.5 V | {ramp_vce} | {ramp_vce:status} |
-| Same: npn13G2 reverse VBE (project) | at most 1.0 V | {ramp_vbe_reverse} | {ramp_vbe_reverse:status} |
-| Same: npn13G2 VCB (project) | at most 3.8 V | {ramp_vcb} | {ramp_vcb:status} |
-| +5 dBm at RFIN, binding modes and corners: sg13_lv (project) | at most 1.5 V | {overdrive_lv_voltage} | {overdrive_lv_voltage:status} |
-| Same: sg13_hv (project) | at most 3.63 V | {overdrive_hv_voltage} | {overdrive_hv_voltage:status} |
-| Same: npn13G2 VCE (project) | at most 1.5 V | {overdrive_vce} | {overdrive_vce:status} |
-| Same: npn13G2 reverse VBE (project) | at most 1.0 V | {overdrive_vbe_reverse} | {overdrive_vbe_reverse:status} |
-| Same: npn13G2 VCB (project) | at most 3.8 V | {overdrive_vcb} | {overdrive_vcb:status} |
-| Input P1dB at 5.5 GHz, high gain, on the model | at least -22 dBm | {p1db_hg} | {p1db_hg:status} |
-| Input P1dB at 5.5 GHz, low gain, on the model | at least -8 dBm | {p1db_lg} | {p1db_lg:status} |
-| Model against transistors, S21 at 5.5 GHz, larger of both ranges | at most 0.5 dB | {model_s21} | {model_s21:status} |
-| IIP3 at 5.5 GHz, high gain, on the model (stretch) | at least -10 dBm | {iip3_hg} | {iip3_hg:status} |
+| S21, high gain, 5.15 to 5.85 GHz | at least 11 dB | 15.77 dB, 13.23 dB (ss_hot) | met |
+| S21, high gain, lna_core.toml (s21_hg_drawn) | at least 11 dB | no figure | not measured |
+| S21, low gain | -6 to 0 dB | -3.31 dB, -3.75 dB (ss_hot) | met |
+| S11, high gain | at most -8 dB | -16.42 dB, -13.55 dB (ff_hot) | met |
+| S11, low gain | at most -8 dB | -10.54 dB, -10.30 dB (ss_hot) | met |
+| Rollett K / \|delta\|, high gain, 0.1 to 20 GHz | K > 1, \|delta\| < 1 | 35.8, 23.7 (ff_cold) / 0.934, 0.937 (ss_cold) | met |
+| Rollett K / \|delta\|, low gain | K > 1, \|delta\| < 1 | 1.19, 1.17 (ff_cold) / 0.612, 0.623 (ss_cold) | met |
+| NF, high gain | at most 3.8 dB | 1.94 dB, 2.96 dB (ss_hot) | met |
+| NF at typical (stretch) | at most 3.0 dB | 1.94 dB | met |
+| S21, high gain, bias-mirror mismatch | at least 11 dB | 15.22 dB, worst of 30 samples at tt | met |
+| NF, high gain, bias-mirror mismatch | at most 3.8 dB | 2.01 dB, worst of 30 samples at tt | met |
+| Q1 VCE, DC, 2.75 V, -22 dBm at 5.5 GHz | at most 1.5 V | 0.76 V, 0.83 V (ss_cold) | met |
+| Q1 VCE, peak, same conditions | at most 1.5 V | 0.87 V, 0.94 V (ff_cold) | met |
+| Power, high gain, every supply and IREF | at most 22 mW | 10.60 mW | met |
+| Modes under lna_ctrl (high gain, low gain, off) | 3 of 3 | 3 at every corner | met |
+| Power-down current, VDD, VDD_LV and IREF, CLK running, PD high or VDD_LV absent | at most 1 uA | 0.06 uA at tt (aa3a285); 0.06, 0.05 and 0.81 uA at ss_hot, ff_cold and ff_hot (391a03d) | met where read; ss_cold in CI |
+| Gain at READY after PD falls, against settled | within 0.2 dB | 0.0002 dB at tt (`signoff sim`, tree of 391a03d) | met at tt; corners in CI |
+| PD falling to READY, high gain | at most 500 ns | 392.7 ns at tt (same run); 375 to 400 ns by the logic bench at any phase of CLK | met |
+| Supply ramps and power-down: sg13_lv, any two terminals (project) | at most 1.5 V | 1.24 V at tt (aa3a285); 1.38 V at ff_hot (391a03d) | met where read |
+| Same: sg13_hv (project) | at most 3.63 V | 2.57 V at tt; 2.86 V at ff_hot | met where read |
+| Same: npn13G2 VCE (project) | at most 1.5 V | 1.09 V at tt; 1.37 V at ff_hot | met where read |
+| Same: npn13G2 reverse VBE (project) | at most 1.0 V | 0.01 V at tt; 0.004 V at ff_hot | met where read |
+| Same: npn13G2 VCB (project) | at most 3.8 V | 0.58 V at tt; 0.92 V at ff_hot | met where read |
+| +5 dBm at RFIN, binding modes and corners: sg13_lv (project) | at most 1.5 V | see the ratings below | missed, pending |
+| Same: sg13_hv (project) | at most 3.63 V | see the ratings below | missed, pending |
+| Same: npn13G2 VCE (project) | at most 1.5 V | see the ratings below | met where read |
+| Same: npn13G2 reverse VBE (project) | at most 1.0 V | see the ratings below | met where read |
+| Same: npn13G2 VCB (project) | at most 3.8 V | see the ratings below | met where read |
+| Input P1dB at 5.5 GHz, high gain, on the model | at least -22 dBm | -11.41 dBm, -12.88 dBm (ss_cold) | met |
+| Input P1dB at 5.5 GHz, low gain, on the model | at least -8 dBm | 15.63 dBm, 10.90 dBm (ff_hot) | met |
+| Model against transistors, S21 at 5.5 GHz, larger of both ranges | at most 0.5 dB | 0.04 dB, 0.10 dB (ff_hot) | met |
+| IIP3 at 5.5 GHz, high gain, on the model (stretch) | at least -10 dBm | -1.80 dBm, -3.24 dBm (ss_cold) | met |
 | Gain-step error, calibration | at most 0.3 dB | not built yet | pending |
 | Detector decisions wrong at 0.05 dB either side of a null | 0 | not built yet | pending |
-| Logic bench of lna_ctrl, failures (RTL, Icarus) | 0 | {logic_bench} | {logic_bench:status} |
-| Reset test of lna_ctrl, unknown outputs (RTL, Icarus) | 0 | {logic_reset} | {logic_reset:status} |
-| lna_ctrl routed by the stock OpenROAD flow: setup slack, hold slack, slow and fast with 5% derate | at least 0 ns | {flow_setup}, {flow_hold} | {flow_hold:status} |
-| lna_ctrl routed: detailed-routing violations | 0 | {flow_routing} | {flow_routing:status} |
+| Logic bench of lna_ctrl, failures (RTL, Icarus) | 0 | 0 | met |
+| Reset test of lna_ctrl, unknown outputs (RTL, Icarus) | 0 | 0 | met |
+| lna_ctrl routed by the stock OpenROAD flow: setup slack, hold slack, slow and fast with 5% derate | at least 0 ns | 10.7 ns, 0.120 ns | met |
+| lna_ctrl routed: detailed-routing violations | 0 | 0 | met |
 
 The rows marked project are the project's own: the specification gives the device limits and asks for every
 device inside them in every state, and these rows hold that in CI. The overdrive rows run in CI only in the
@@ -85,7 +87,23 @@ high gain at ss_hot), since each mode costs about 11 CPU minutes on the extracte
 sg13_lv and sg13_hv are not met and stand in `signoff/pending` with their figures; doc/design_notes.rst gives
 the three attempts and the analysis.
 
-{OVERDRIVE_TABLE}
+Absolute maximum ratings: RFIN takes +5 dBm available at 5.5 GHz. `make overdrive` (every mode at every
+corner) did not finish on this design; these figures come from single runs of the overdrive bench, the
+largest voltage of each class against its limit:
+
+| Class | Limit | High gain, tt, extracted, Rb 1.5 kohm | Low gain, tt, same | High gain, ff_cold, schematic, Rb 3 kohm |
+|---|---|---|---|---|
+| sg13_lv, any two terminals | 1.5 V | 1.88 V (over) | 1.69 V (over) | 2.08 V (over, S_hg gate to bulk) |
+| sg13_hv, any two terminals | 3.63 V | 4.31 V (over, M3 drain to bulk) | 2.55 V | 4.72 V (over) |
+| npn13G2 VCE | 1.5 V | 1.08 V | 0.03 V | 1.30 V |
+| npn13G2 reverse VBE | 1.0 V | 0.83 V | 0.04 V | 0.83 V |
+| npn13G2 VCB | 3.8 V | 1.33 V | 0.03 V | 1.55 V |
+
+The tt columns are `signoff sim signoff/lna.toml overdrive --corner tt` on the tree committed as 391a03d, with
+Rb at 1.5 kohm; the ff_cold column is the third attempt of doc/design_notes.rst's overdrive table, with
+the gate resistors at a tenth, which moved these figures by 0.05 V at most. In off, power-down and with the
+supplies off the schematic stays inside every limit at every corner (build/overdrive/schematic.md of the
+earlier schematic run, before the Vcas copy's cascode).
 
 The bias enable and S_ref's control trip as VDD_LV rises (enable_trip, `signoff sim signoff/lna.toml
 enable_trip` at each corner, extracted): the enable at 0.872 V at tt and 0.81 (ff_hot) to 0.93 V (ss_cold) over the corners, S_ref's
@@ -127,11 +145,14 @@ flow (flow/), where no process corner of the analog rows bears.
 
 The power bench gives 10.59 mW at tt with Q1 at 3.93 mA, and the modes bench 17.06 dB in high gain, -3.26 dB
 in low gain and -54.3 dB in off at 5.5 GHz, with READY high in each window and the tap at 0 V before S_hg
-first closes (`signoff sim` at tt, extracted, the tree of {CI_RUN}). `signoff run signoff/lna_core.toml` passes
+first closes (`signoff sim` at tt, extracted, on the tree of commit 391a03d with Rb at 1.5 kohm). `signoff run signoff/lna_core.toml` passes
 DRC with zero errors and LVS, and the drawn core is 107,016 um2 (lna_core.area_um2 from its LVS, a 273 x 392 um
 box). What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ![S-parameters and noise figure at tt](doc/curves.png)
+
+doc/curves.png comes from `make curves` (the benches at tt, extracted) on the tree committed as 391a03d, with
+Rb at 1.5 kohm; it was not redrawn after Rb went back to 3 kohm. doc/layout.png is the drawn core of this design.
 
 ![Drawn lna_core](doc/layout.png)
 
@@ -206,7 +227,10 @@ matplotlib, pytest) are installed from PyPI into `.venv` by the Makefile.
 with mismatch, and holds each figure to the locked limits in `signoff/lna.limits.toml` and to the project's
 own rows in `signoff/lna.toml`. `signoff/lna_core.toml` checks the drawn core alone: DRC with the kit's deck,
 LVS, extraction, and the locked row s21_hg_drawn. Only a last line of SIGNOFF PASS is signed off.
-{SIGNOFF_STATE}
+On this design DRC and LVS of lna_core pass (`signoff run signoff/lna_core.toml --only drc,lvs` on the tree of
+1b4d2b9); the whole runs of both configurations are CI's. What fails and stands in `signoff/pending`: the
+overdrive rows of sg13_lv and sg13_hv, and the earlier circuit fault on the model, which its row no longer
+catches; the calibration's rows, cell and faults are listed there as not built yet.
 
 The planted faults in `tests/faults/` are each run by `signoff run`: the emitter coil at ten times its value
 (row s11_hg), M3's gate tied to the high-gain enable in the schematic and the layout (row iip3_hg, which fails
@@ -216,13 +240,16 @@ tied to VDD in the schematic and the layout (row pd_current), and the clock gate
 pd_current). The earlier circuit fault on the model, the tank coil on VDD_LV, is no longer caught by row
 p1db_hg since M3 was stacked on M2; it stays in and is listed as a miss in `signoff/pending`.
 
-CI (`.ci/run`) runs `make venv` and `make test` on a clean clone with an empty HOME. On a clean clone of
-commit {CI_COMMIT} it took {CI_WALL} s of wall time on 8 cores, against 1536 to 1792 s for the signed-off
-core before this change (clean clones of d4b60d9, f453afe, 4c68598 and 06bc570). That is past the 30-minute
-aim. What does not fit: power_down runs its 2.1 us ramp with the logic at transistor level, about 7 CPU
-minutes a corner; overdrive runs three modes on the extracted core, about 11 CPU minutes each; and four
-faults rerun a five-corner row, pd_current twice (S_ref closed, clock gate dropped) and the model bench twice
-(the new circuit fault and the earlier one, kept as a miss). Each bench was timed at tt before it went in:
+CI (`.ci/run`) runs `make venv` and `make test` on a clean clone with an empty HOME. For the signed-off core
+before this change it took 1536 to 1792 s of wall time on 8 cores (clean clones of d4b60d9, f453afe, 4c68598
+and 06bc570). No clean-clone run of this change has finished here: the runs of 391a03d, 81f3191 and aa3a285
+were stopped once a bench had failed (power_down at ss_cold, modes at ss_hot, vce_hg at tt and 2.75 V, each a
+solver failure since mended), after 30 to 40 minutes in their spec rows, and the run of 1b4d2b9 was still in
+its spec rows after 20 minutes beside the work on this text. The whole run is past the 30-minute aim. What
+does not fit: power_down runs its 2.1 us ramp with the logic at transistor level, about 7 CPU minutes a corner
+and more where its fallback settings run; overdrive runs three modes on the extracted core, about 11 CPU
+minutes each; and four faults rerun a five-corner row, pd_current twice (S_ref closed, clock gate dropped) and
+the model bench twice (the new circuit fault and the earlier one, kept as a miss). Each bench was timed at tt before it went in:
 
 | Bench at tt, extracted | User CPU before (commit e847c14) | User CPU after |
 |---|---|---|
