@@ -56,9 +56,9 @@ design; schematic figures in doc/ name their own runs.
 | Q1 VCE, peak, same conditions | at most 1.5 V | 0.87 V, 0.94 V (ff_cold) | met |
 | Power, high gain, every supply and IREF | at most 22 mW | 10.60 mW | met |
 | Modes under lna_ctrl (high gain, low gain, off) | 3 of 3 | 3 at every corner | met |
-| Power-down current, VDD, VDD_LV and IREF, CLK running, PD high or VDD_LV absent | at most 1 uA | 0.06 uA at tt (aa3a285); 0.06, 0.05 and 0.81 uA at ss_hot, ff_cold and ff_hot (391a03d) | met where read; ss_cold in CI |
-| Gain at READY after PD falls, against settled | within 0.2 dB | 0.0002 dB at tt (`signoff sim`, tree of 391a03d) | met at tt; corners in CI |
-| PD falling to READY, high gain | at most 500 ns | 392.7 ns at tt (same run); 375 to 400 ns by the logic bench at any phase of CLK | met |
+| Power-down current, VDD, VDD_LV and IREF, CLK running, PD high or VDD_LV absent | at most 1 uA | 0.06 uA at tt, 0.81 uA (ff_hot); 0.06 and 0.05 uA at ss_hot and ff_cold (1b4d2b9); ss_cold still running when this was written | met where read |
+| Gain at READY after PD falls, against settled | within 0.2 dB | 0.00003 dB at tt, 0.00024 dB (ff_hot) (1b4d2b9) | met |
+| PD falling to READY, high gain | at most 500 ns | 392.7 ns at every corner (1b4d2b9); 375 to 400 ns by the logic bench at any phase of CLK | met |
 | Supply ramps and power-down: sg13_lv, any two terminals (project) | at most 1.5 V | 1.24 V at tt (aa3a285); 1.38 V at ff_hot (391a03d) | met where read |
 | Same: sg13_hv (project) | at most 3.63 V | 2.57 V at tt; 2.86 V at ff_hot | met where read |
 | Same: npn13G2 VCE (project) | at most 1.5 V | 1.09 V at tt; 1.37 V at ff_hot | met where read |
