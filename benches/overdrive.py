@@ -32,6 +32,15 @@ WINDOW = (30e-9, 35e-9)
 # ngspice stores its first point within one step of the start
 EDGE = 4e-12
 
+# solver settings, the deck's own first: where KLU loses the operating point (power-down at ss_hot and low gain
+# at ff_hot, extracted), the mode runs again with the sparse solver, which found vce_hg's at tt and 2.75 V, and
+# then with 1 pS on every node in place of rshunt and gmin; the run fails only when every one has failed
+SETTINGS = [
+    None,
+    (".options method=gear reltol=1e-4 sparse rshunt=1e10 gmin=1e-9", "4p"),
+    (".options method=gear reltol=1e-4 sparse rshunt=1e12", "4p"),
+]
+
 
 def mode_lines(mode):
     supplies, core, bypass, down = MODES[mode]
@@ -40,8 +49,9 @@ def mode_lines(mode):
 
 def run_mode(mode, folder, header, netlist, listed):
     saves = [f"v({node})" for node in devices.saved_nodes(listed)]
-    deck = power_down.configured_deck(DECK, folder / mode, header, netlist, [], saves, mode_lines(mode))
-    power_down.run_ngspice(deck, ["overdrive.raw"])
+    power_down.run_with_settings(
+        lambda: power_down.configured_deck(DECK, folder / mode, header, netlist, [], saves, mode_lines(mode)),
+        ["overdrive.raw"], SETTINGS, f"overdrive: {mode}")
     waves = devices.read_raw(folder / mode / "overdrive.raw")
     if waves["time"][0] > WINDOW[0] + EDGE or waves["time"][-1] < WINDOW[1] - EDGE:
         raise MeasurementError(f"{mode}: the run covers {waves['time'][0] * 1e9:.2f} to "

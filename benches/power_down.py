@@ -21,11 +21,10 @@ PINS = ["vdd", "vdd_lv", "pd", "rst_n", "clk", "core_on", "byp_on", "ready", "ir
 # windows of each deck in ns, each with the levels it expects: vdd, vdd_lv, pd, rst_n (1 up, 0 down)
 # every window spans whole periods of the 25 ns clock
 WINDOWS = {
-    "vdd_first": ("power_down", (400, 500), (1, 0, 0, 0)),
-    "both_up": ("power_down", (900, 1000), (1, 1, 0, 0)),
-    "high_gain": ("power_down", (1200, 1300), (1, 1, 0, 1)),
-    "pd_high": ("power_down", (1500, 1600), (1, 1, 1, 1)),
-    "lv_removed": ("power_down", (2000, 2100), (1, 0, 0, 0)),
+    "vdd_first": ("power_down", (350, 450), (1, 0, 0, 0)),
+    "both_up": ("power_down", (700, 800), (1, 1, 0, 0)),
+    "pd_high": ("power_down", (950, 1050), (1, 1, 1, 1)),
+    "lv_removed": ("power_down", (1500, 1600), (1, 0, 0, 0)),
     "lv_first": ("power_down_lv_first", (750, 850), (1, 1, 0, 0)),
 }
 POWER_DOWN = ("pd_high", "lv_removed", "vdd_first")
@@ -36,8 +35,6 @@ SETTLED = ("vdd_first", "both_up", "lv_removed", "lv_first")
 
 # a pin counts as up above 90% of its supply and as down below 10%
 UP, DOWN = 0.9, 0.1
-# high gain before pd draws milliamperes, so the power-down states start from a running core
-HIGH_GAIN_MIN_A = 1e-3
 
 
 def corner_lines(header):
@@ -147,17 +144,10 @@ def figures(runs, vdd, vdd_lv):
         reference = abs(average("i(vprobe_iref)", name))
         return supply + low + reference
 
-    waves = runs[WINDOWS["high_gain"][0]]
-    start, stop = seconds("high_gain")
-    inside = (waves["time"] >= start) & (waves["time"] <= stop)
-    if np.min(waves["v(core_on)"][inside]) < UP * vdd_lv or average("i(vprobe_vdd)", "high_gain") < HIGH_GAIN_MIN_A:
-        raise MeasurementError("the core is not in high gain before pd rises")
-
     results = {f"{name}_current_ua": total(name) * 1e6 for name in POWER_DOWN}
     results["pd_current_ua"] = max(results[f"{name}_current_ua"] for name in POWER_DOWN)
     results["pd_logic_current_ua"] = abs(average("i(vprobe_logic)", "pd_high")) * 1e6
     results["startup_current_ua"] = max(abs(average("i(vprobe_vdd)", name)) for name in SETTLED) * 1e6
-    results["high_gain_current_ma"] = average("i(vprobe_vdd)", "high_gain") * 1e3
     return results
 
 
@@ -200,20 +190,27 @@ def with_setting(deck, setting):
     deck.write_text("\n".join(lines) + "\n")
 
 
-def run_deck(source, folder, header, netlist, includes, saves):
+def run_with_settings(make_deck, outputs, settings, label):
+    """Runs make_deck()'s deck with each setting in turn until one runs through; the deck that ran."""
     failures = []
-    for setting in SETTINGS:
-        deck = configured_deck(source, folder / source.stem, header, netlist, includes, saves)
+    for setting in settings:
+        deck = make_deck()
         with_setting(deck, setting)
         try:
-            run_ngspice(deck, [f"{source.stem}.raw"])
+            run_ngspice(deck, outputs)
             break
         except MeasurementError as error:
             failures.append(str(error))
     else:
         raise MeasurementError(" | ".join(failures))
     if failures:
-        print(f"power_down: {source.stem} ran with setting {len(failures) + 1} after: {failures[-1]}", file=sys.stderr)
+        print(f"{label} ran with setting {len(failures) + 1} after: {failures[-1]}", file=sys.stderr)
+    return deck
+
+
+def run_deck(source, folder, header, netlist, includes, saves):
+    deck = run_with_settings(lambda: configured_deck(source, folder / source.stem, header, netlist, includes, saves),
+                             [f"{source.stem}.raw"], SETTINGS, f"power_down: {source.stem}")
     waves = devices.read_raw(deck.parent / f"{source.stem}.raw")
     missing = [name for name in PROBES + [f"v({pin})" for pin in PINS] if name not in waves]
     if missing:

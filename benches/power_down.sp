@@ -23,21 +23,23 @@ xreference iref supply 0 reference_source
 * supplies through the route of supplies.sp
 .include route.sp
 
-* supply ramps of 200 ns: vdd up at 50 ns, vdd_lv up at 500 ns and down at 1600 ns with vdd staying
+* supply ramps of 200 ns: vdd up at 50 ns, vdd_lv up at 450 ns and down at 1100 ns with vdd staying
 * the reverse order runs in power_down_lv_first.sp, since a vdd ramp down here, with the logic
 * unpowered, stalled the solver at -40 C
 vsupply supply 0 pwl(0 0 50n 0 250n {vdd})
-vlow vdd_lv 0 pwl(0 0 500n 0 700n {vdd_lv} 1600n {vdd_lv} 1800n 0)
+vlow vdd_lv 0 pwl(0 0 450n 0 650n {vdd_lv} 1100n {vdd_lv} 1300n 0)
 
-* controller pins through 100 ohm, each falling with vdd_lv
-* reset is held through every ramp and released at 1000 ns with high gain requested, pd rises at 1300 ns
-* clk runs from 1000 to 1615 ns and from 1975 to 2115 ns, through both power-down states
-* it stops during the ramps, since every edge costs a solve of the whole logic
-vclock_first clock_source clock_middle pulse(0 {vdd_lv} 1002.5n 200p 200p 12.3n 25n 25)
-vclock_second clock_middle 0 pulse(0 {vdd_lv} 1977.5n 200p 200p 12.3n 25n 6)
-vreset reset_source 0 pwl(0 0 1000n 0 1001n {vdd_lv} 1600n {vdd_lv} 1800n 0)
-vpd pd_source 0 pwl(0 0 1300n 0 1301n {vdd_lv} 1600n {vdd_lv} 1800n 0)
-venable enable_source 0 pwl(0 0 500n 0 700n {vdd_lv} 1600n {vdd_lv} 1800n 0)
+* controller pins through 100 ohm, each falling with vdd_lv; high gain is requested from the start
+* reset is held through the ramp up; pd rises at 825 ns and reset is released at 850 ns, under pd, which
+* wins, so that the power-down state is held against a released reset
+* clk runs five periods in each power-down state, pd high with both supplies up and then vdd_lv removed,
+* and stops in between and during the ramps, since every edge costs a solve of the whole logic; the second
+* state is read 200 ns after vdd_lv is gone, since the logic's rail current still decays 50 ns after
+vclock_first clock_source clock_middle pulse(0 {vdd_lv} 927.5n 200p 200p 12.3n 25n 5)
+vclock_second clock_middle 0 pulse(0 {vdd_lv} 1477.5n 200p 200p 12.3n 25n 6)
+vreset reset_source 0 pwl(0 0 850n 0 851n {vdd_lv} 1100n {vdd_lv} 1300n 0)
+vpd pd_source 0 pwl(0 0 825n 0 826n {vdd_lv} 1100n {vdd_lv} 1300n 0)
+venable enable_source 0 pwl(0 0 450n 0 650n {vdd_lv} 1100n {vdd_lv} 1300n 0)
 rclock clock_source clk 100
 rreset reset_source rst_n 100
 rpd pd_source pd 100
@@ -55,7 +57,7 @@ rload rfout 0 50
 
 .control
 set filetype=binary
-tran 100p 2100n 0 2n
+tran 100p 1610n 0 2n
 write power_down.raw
 .endc
 

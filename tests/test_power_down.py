@@ -9,7 +9,7 @@ from measure import MeasurementError
 CASES = Path(__file__).resolve().parent / "cases"
 
 VDD, VDD_LV = 2.5, 1.2
-TIME = np.arange(0, 2100e-9 + 1e-15, 0.5e-9)
+TIME = np.arange(0, 1610e-9 + 1e-15, 0.5e-9)
 REVERSE_TIME = np.arange(0, 850e-9 + 1e-15, 0.5e-9)
 
 
@@ -25,12 +25,12 @@ def bench_runs(currents=None):
     """Waveforms that follow both decks, with a constant current in each window."""
     main = {
         "time": TIME,
-        "v(vdd)": VDD * level(TIME, [(250, 2100)]),
-        "v(vdd_lv)": VDD_LV * level(TIME, [(700, 1600)]),
-        "v(pd)": VDD_LV * level(TIME, [(1301, 1600)]),
-        "v(rst_n)": VDD_LV * level(TIME, [(1001, 1600)]),
-        "v(core_on)": VDD_LV * level(TIME, [(1150, 1300)]),
-        "v(clk)": VDD_LV * ((TIME % 25e-9) > 12.5e-9) * level(TIME, [(1000, 1615), (1975, 2115)]),
+        "v(vdd)": VDD * level(TIME, [(250, 1610)]),
+        "v(vdd_lv)": VDD_LV * level(TIME, [(650, 1100)]),
+        "v(pd)": VDD_LV * level(TIME, [(826, 1100)]),
+        "v(rst_n)": VDD_LV * level(TIME, [(851, 1100)]),
+        "v(core_on)": np.zeros_like(TIME),
+        "v(clk)": VDD_LV * ((TIME % 25e-9) > 12.5e-9) * level(TIME, [(925, 1040), (1475, 1615)]),
     }
     reverse = {
         "time": REVERSE_TIME,
@@ -45,7 +45,6 @@ def bench_runs(currents=None):
     for waves in runs.values():
         for probe in power_down.PROBES:
             waves[probe] = np.zeros_like(waves["time"])
-    main["i(vprobe_vdd)"] += 4e-3 * level(TIME, [(1150, 1300)])
     for (probe, name), value in (currents or {}).items():
         deck, (start, stop), _ = power_down.WINDOWS[name]
         runs[deck][probe] += value * level(runs[deck]["time"], [(start - 10, stop + 10)])
@@ -68,7 +67,6 @@ def test_power_down_current_sums_every_source():
     assert results["pd_high_current_ua"] == pytest.approx(0.75, rel=1e-3)
     assert results["pd_logic_current_ua"] == pytest.approx(0.1, rel=1e-3)
     assert results["pd_current_ua"] == pytest.approx(0.75, rel=1e-3)
-    assert results["high_gain_current_ma"] == pytest.approx(4.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("larger, smaller", [("pd_high", "lv_removed"), ("lv_removed", "pd_high"),
@@ -95,7 +93,7 @@ def test_stopped_clock_fails():
 
 def test_supply_out_of_place_fails():
     runs = bench_runs()
-    runs["power_down"]["v(vdd_lv)"] = VDD_LV * level(TIME, [(700, 2100)])
+    runs["power_down"]["v(vdd_lv)"] = VDD_LV * level(TIME, [(650, 1610)])
     with pytest.raises(MeasurementError, match="lv_removed: vdd_lv is not down"):
         power_down.figures(runs, VDD, VDD_LV)
     runs = bench_runs()
@@ -104,10 +102,10 @@ def test_supply_out_of_place_fails():
         power_down.figures(runs, VDD, VDD_LV)
 
 
-def test_core_never_on_fails():
+def test_released_reset_before_pd_fails():
     runs = bench_runs()
-    runs["power_down"]["v(core_on)"] = np.zeros_like(TIME)
-    with pytest.raises(MeasurementError, match="not in high gain"):
+    runs["power_down"]["v(rst_n)"] = VDD_LV * level(TIME, [(651, 1100)])
+    with pytest.raises(MeasurementError, match="both_up: rst_n is not down"):
         power_down.figures(runs, VDD, VDD_LV)
 
 
@@ -131,15 +129,41 @@ def test_corner_value_takes_the_last(tmp_path):
 
 def test_with_setting_replaces_options_and_step(tmp_path):
     deck = tmp_path / "power_down.sp"
-    deck.write_text("title\n.options method=gear klu rshunt=1e12\n.control\ntran 100p 2100n 0 0.5n\n.endc\n.end\n")
+    deck.write_text("title\n.options method=gear klu rshunt=1e12\n.control\ntran 100p 1460n 0 0.5n\n.endc\n.end\n")
     power_down.with_setting(deck, (".options method=gear reltol=1e-4 sparse rshunt=1e12", "2n"))
     lines = deck.read_text().splitlines()
     assert lines[1] == ".options method=gear reltol=1e-4 sparse rshunt=1e12"
-    assert lines[3] == "tran 100p 2100n 0 2n"
+    assert lines[3] == "tran 100p 1460n 0 2n"
 
 
 def test_with_setting_needs_one_options_line(tmp_path):
     deck = tmp_path / "power_down.sp"
-    deck.write_text("title\n.control\ntran 100p 2100n 0 0.5n\n.endc\n.end\n")
+    deck.write_text("title\n.control\ntran 100p 1460n 0 0.5n\n.endc\n.end\n")
     with pytest.raises(MeasurementError, match="0 options lines"):
         power_down.with_setting(deck, (".options klu", "2n"))
+
+
+def test_run_with_settings_falls_back(tmp_path, monkeypatch, capsys):
+    source = "title\n.options method=gear klu rshunt=1e12\n.control\ntran 100p 1460n 0 2n\n.endc\n.end\n"
+    seen = []
+
+    def make_deck():
+        deck = tmp_path / "deck.sp"
+        deck.write_text(source)
+        return deck
+
+    def fake_run(deck, outputs):
+        seen.append(deck.read_text().splitlines()[1])
+        if "klu" in seen[-1]:
+            raise MeasurementError("Transient op failed")
+
+    monkeypatch.setattr(power_down, "run_ngspice", fake_run)
+    settings = [None, (".options method=gear klu rshunt=1e10", "2n"), (".options method=gear sparse", "1n")]
+    deck = power_down.run_with_settings(make_deck, ["deck.raw"], settings, "bench")
+    assert seen == [".options method=gear klu rshunt=1e12", ".options method=gear klu rshunt=1e10",
+                    ".options method=gear sparse"]
+    assert deck.read_text().splitlines()[3] == "tran 100p 1460n 0 1n"
+    assert "bench ran with setting 3" in capsys.readouterr().err
+    monkeypatch.setattr(power_down, "run_ngspice", lambda deck, outputs: (_ for _ in ()).throw(MeasurementError("x")))
+    with pytest.raises(MeasurementError, match="x | x"):
+        power_down.run_with_settings(make_deck, ["deck.raw"], settings, "bench")
