@@ -270,6 +270,32 @@ The deck keeps 1e-4 with 2 ns steps, and power_down.py runs it again with the ne
 when all four have, and it says on stderr when a deck needed another setting. With CLK stopped at the AND
 the current it reads is leakage, a DC figure.
 
+CI past its two hours
+---------------------
+
+The clean-clone CI run of e653482 did not finish inside CI's 120 minutes. Its spec rows took about 47
+minutes (clean-clone run of 1b4d2b9 here: from 01:38 to about 02:25), and the faults then ran past the limit.
+signoff gives each planted fault an equal share of the cores, one of eight for the six faults of
+signoff/lna.toml, so a fault's row runs its five corners one after another. The two faults on pd_current
+each reran power_down, whose 2.1 us deck started the core in high gain under 25 clock periods before PD rose;
+it took 450 to 900 s a corner in that run, more where a fallback setting ran, so each of those faults needed
+40 to 75 minutes. The two faults on the model rows rerun the model bench, about 6 minutes a corner.
+
+power_down now reads the same two states without the high-gain start: VDD and then VDD_LV rise with reset held,
+PD rises and reset is released under it, CLK runs five periods with PD high, and again 200 ns after VDD_LV is
+removed. The deck is 1.61 us long with 11 clock periods in place of 31, and takes 208 to 236 CPU seconds a
+corner against 425 s at tt before (``signoff sim signoff/lna.toml power_down --corner CORNER`` with the deck
+of 7094bc6, under /usr/bin/time), with no fallback setting needed at any of the five corners. pd_current reads
+0.047 uA at ss_cold, 0.059 uA at ss_hot, 0.049 uA at ff_cold and 0.81 uA at ff_hot (0.77 uA of it the standard
+cells' leakage with PD high), as the longer deck did. No bench now takes the core from high gain into
+power-down at transistor level: the state is set by the controls, which PD forces to off from every state in
+the logic bench, and the wake bench runs the reverse. The second state was first read 50 ns after VDD_LV was
+gone, where the logic's rail current still decayed (0.12 uA at tt against 0.06 uA 200 ns later), so it is
+read 200 ns after, as before.
+
+vce_hg with the trapezoidal method in place of gear took 599 against 753 CPU seconds at tt and 2.75 V and moved
+the compression at -22 dBm from 0.097 to 0.107 dB, so it keeps gear.
+
 The clock gate's own clock inverters
 ------------------------------------
 
@@ -332,10 +358,11 @@ Overdrive against the limits of the bulk
 
 The overdrive bench reads every pair of terminals of each device, the bulk included. Two classes stay over
 their limits at +5 dBm in high and low gain. The tank, at VDD with the stacked cascode, swings up to the
-clamp at VDD plus two VBE, 4.31 V at tt against the bulk of M3 (extracted), where 3.63 V is the limit; M2's
+clamp at VDD plus two VBE, 4.38 V at tt against the bulk of M3 (extracted, ``make overdrive``), where 3.63 V is the limit; M2's
 and M3's VDS, which the review's row 22 named, now share the swing. The sg13_lv RF switches keep their channel
 at 0 V with the gate fed through 10 or 20 kohm, so the gate follows the tone and gate to bulk reaches the
-drive plus the swing, 1.88 V at tt (extracted) against 1.5 V. Attempts, high gain at ff_cold, schematic:
+drive plus the swing, 1.92 V at tt (extracted, ``make overdrive``) against 1.5 V. Attempts, high gain at ff_cold,
+schematic:
 
 .. list-table::
    :header-rows: 1

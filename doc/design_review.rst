@@ -244,10 +244,12 @@ tree, extracted unless marked schematic.
      - serious
      - M3 stacked on M2 with its gate on VDD shares the tank's swing; a clamp of two base-collector diodes
        holds the tank under VDD plus two VBE; an hv NMOS diode across Q1's base and emitter clamps the reverse
-       VBE. At tt under +5 dBm (extracted, tree of 391a03d with Rb at 1.5 kohm) Q1's reverse VBE is 0.83 V and the
-       largest npn VCE 1.08 V. The
-       tank against M3's bulk (4.31 V) and the RF switches' gates against their bulk (1.88 V) stay over the
-       limits, listed in signoff/pending with three attempts in doc/design_notes.rst. M3 and the clamps cost
+       VBE. Under +5 dBm, ``make overdrive`` (every mode at every corner, extracted, the README's ratings)
+       reads Q1's reverse VBE at 0.85 V at tt and 0.87 V at most (ss_hot, high gain), the largest npn VCE
+       at 1.17 V at tt and 1.25 V at most (ff_cold, high gain). The tank against M3's bulk (4.38 V at tt,
+       4.97 V at ff_cold) and the RF switches' gates against their bulk (1.92 V at tt, 2.24 V at ff_cold)
+       stay over the limits in high gain, and the switches also in low gain (1.69 V at tt, 1.81 V at
+       ff_cold), listed in signoff/pending with three attempts in doc/design_notes.rst. M3 and the clamps cost
        0.16 dB of NF at 5.5 GHz and tt on the schematic and 0.12 dB extracted (doc/noise.rst); the row nf_hg
        moved from 1.72 to 1.94 dB at tt, and s21_hg from 16.39 to 15.77 dB (CI run of aa3a285).
      - overdrive in CI (ff_cold both gains, ss_hot high gain); ``make overdrive``

@@ -87,23 +87,24 @@ high gain at ss_hot), since each mode costs about 11 CPU minutes on the extracte
 sg13_lv and sg13_hv are not met and stand in `signoff/pending` with their figures; doc/design_notes.rst gives
 the three attempts and the analysis.
 
-Absolute maximum ratings: RFIN takes +5 dBm available at 5.5 GHz. `make overdrive` (every mode at every
-corner) did not finish on this design; these figures come from single runs of the overdrive bench, the
-largest voltage of each class against its limit:
+Absolute maximum ratings: RFIN takes +5 dBm available at 5.5 GHz. `make overdrive` ran every mode at every
+corner on the extracted core (build/overdrive/extracted.md), on the tree of e653482 at tt, ss_cold and ff_cold
+and of 7094bc6 at ss_hot and ff_hot, whose cells, layout and overdrive deck are the same; the table gives the largest
+voltage of each class against its limit, with its corner, over the modes named at its head:
 
-| Class | Limit | High gain, tt, extracted, Rb 1.5 kohm | Low gain, tt, same | High gain, ff_cold, schematic, Rb 3 kohm |
+| Class | Limit | High gain | Low gain | Off, power-down, supplies off |
 |---|---|---|---|---|
-| sg13_lv, any two terminals | 1.5 V | 1.88 V (over) | 1.69 V (over) | 2.08 V (over, S_hg gate to bulk) |
-| sg13_hv, any two terminals | 3.63 V | 4.31 V (over, M3 drain to bulk) | 2.55 V | 4.72 V (over) |
-| npn13G2 VCE | 1.5 V | 1.08 V | 0.03 V | 1.30 V |
-| npn13G2 reverse VBE | 1.0 V | 0.83 V | 0.04 V | 0.83 V |
-| npn13G2 VCB | 3.8 V | 1.33 V | 0.03 V | 1.55 V |
+| sg13_lv, any two terminals | 1.5 V | 2.24 V at ff_cold (over; 1.60 to 2.24 V, over at every corner) | 1.81 V at ff_cold (over; 1.58 to 1.81 V, over at every corner) | 1.44 V at ff_hot |
+| sg13_hv, any two terminals | 3.63 V | 4.97 V at ff_cold (over; 3.68 to 4.97 V, over at every corner) | 2.79 V at ff_cold | 2.75 V at ff_cold and ff_hot |
+| npn13G2 VCE | 1.5 V | 1.25 V at ff_cold | 0.03 V | 0.08 V at ff_hot |
+| npn13G2 reverse VBE | 1.0 V | 0.87 V at ss_hot | 0.06 V at ff_cold | 0.36 V at ff_hot, supplies off |
+| npn13G2 VCB | 3.8 V | 1.56 V at ff_cold | 0.05 V at ff_cold | 0.29 V at ff_cold and ff_hot |
 
-The tt columns are `signoff sim signoff/lna.toml overdrive --corner tt` on the tree committed as 391a03d, with
-Rb at 1.5 kohm; the ff_cold column is the third attempt of doc/design_notes.rst's overdrive table, with
-the gate resistors at a tenth, which moved these figures by 0.05 V at most. In off, power-down and with the
-supplies off the schematic stays inside every limit at every corner (build/overdrive/schematic.md of the
-earlier schematic run, before the Vcas copy's cascode).
+The sg13_lv figure is an RF switch's gate against its bulk, and the sg13_hv figure the tank against M3's
+bulk (doc/design_notes.rst). The run took about 45 minutes with the five corners side by side for the three
+corners that ran through at once; at ss_hot (power-down) and ff_hot (low gain, off and power-down) KLU lost
+the operating point and overdrive.py ran those modes again with the sparse solver, which took about 35 more
+minutes. The binding modes and corners of this table are the ones that CI runs.
 
 The bias enable and S_ref's control trip as VDD_LV rises (enable_trip, `signoff sim signoff/lna.toml
 enable_trip` at each corner, extracted): the enable at 0.872 V at tt and 0.81 (ff_hot) to 0.93 V (ss_cold) over the corners, S_ref's
@@ -151,8 +152,8 @@ box). What is not met or not built is listed in `signoff/pending`, which CI prin
 
 ![S-parameters and noise figure at tt](doc/curves.png)
 
-doc/curves.png comes from `make curves` (the benches at tt, extracted) on the tree committed as 391a03d, with
-Rb at 1.5 kohm; it was not redrawn after Rb went back to 3 kohm. doc/layout.png is the drawn core of this design.
+doc/curves.png comes from doc/curves.py after the three runs of `make curves` that it reads (`signoff sim
+signoff/lna.toml BENCH --corner tt` for sparam_hg, sparam_lg and noise_hg, extracted, on the tree of 7094bc6). doc/layout.png is the drawn core of this design.
 
 ![Drawn lna_core](doc/layout.png)
 
@@ -211,7 +212,7 @@ matplotlib, pytest) are installed from PyPI into `.venv` by the Makefile.
 | `make layout-png` | doc/layout.png from that layout |
 | `make curves` | `make`, then doc/curves.png from those runs |
 | `make netlist` | lna_ctrl synthesised by Yosys onto the kit's standard cells, as the SPICE subcircuit that power_down runs |
-| `make overdrive` | +5 dBm at RFIN in every mode at every corner on the extracted core, tabled in build/overdrive (not in CI, about 65 minutes on 5 workers) |
+| `make overdrive` | +5 dBm at RFIN in every mode at every corner on the extracted core, tabled in build/overdrive (not in CI, about 45 minutes with the five corners side by side, more where a mode needs the sparse solver) |
 | `make noise-contributions` | each device's share of the high-gain noise figure at tt, schematic and extracted (doc/noise.rst) |
 | `make compression` | settled compression and P1dB at every corner on the extracted core (not in CI, 51 minutes on 4 workers) |
 | `make sizing` | the Q1 sizing study of doc/sizing.rst, on the schematic (not in CI, 27 minutes on 4 workers) |
