@@ -72,7 +72,7 @@ curves: typical
 # doc/datasheet.rst and its curves from a whole signoff run and make sweeps
 RUN ?= $(shell git describe --always --dirty)
 datasheet: venv
-	$(PYTHON) doc/datasheet.py --run $(RUN)
+	$(PYTHON) doc/datasheet.py --run $(RUN) $(if $(OVERDRIVE_RUN),--overdrive-run "$(OVERDRIVE_RUN)")
 
 test: pytest signoff pending
 

@@ -813,10 +813,10 @@ def write_datasheet(out, context):
 {heading("5 GHz receive LNA on IHP SG13G2", "=")}
 
 The LNA is the receive low-noise amplifier of a camera SoC that streams video over 5 GHz Wi-Fi, delivered as
-hard IP on IHP SG13G2 for 5.15 to 5.85 GHz. Its high-gain range is an npn13G2 cascode with an sg13_hv
-common-gate device and a tapped LC tank. Its low-gain range bypasses the core through a switched rppd
-attenuator. The controller lna_ctrl turns the asynchronous EN and GAIN_SEL pins into the core and bypass
-controls and reports the settled mode on READY.
+hard IP on IHP SG13G2 for 5.15 to 5.85 GHz. Its high-gain range is an npn13G2 cascode with two stacked
+sg13_hv common-gate devices and a tapped LC tank. Its low-gain range bypasses the core through a switched rppd
+attenuator. The controller lna_ctrl turns the asynchronous EN, GAIN_SEL and PD pins into the core and bypass
+controls, stops CLK at its input while PD is high, and reports the settled mode on READY.
 
 Q1 is matched for noise by the optimum-current-density method. The collector current is set near the density
 of least NFmin (4 mA for 32 emitters), the emitter count then sets the real part of the optimum source
@@ -894,7 +894,7 @@ the two at 5.5 GHz (``{runs.command("model")}``, run {run}).
 {wrap("RFIN takes +5 dBm available from 50 ohm at 5.5 GHz (1.125 V open-circuit) in the modes "
        + ", ".join(mode.replace("_", " ") for mode in context["overdrive"][1])
        + f" at every corner. The table gives the largest voltage of each device class over those modes and corners "
-         f"on the extracted core, read over 30 to 35 ns of the tone, from make overdrive (run {run}). Where a "
+         f"on the extracted core, read over 30 to 35 ns of the tone, from make overdrive (run {context['overdrive_run']}). Where a "
          "class is over its limit the rating is not met, and signoff/pending lists it.")}
 
 {list_table(["Device class", "Limit (V)", "Largest (V)", "Corner, mode", "Device, terminals", "Against the limit"],
@@ -984,6 +984,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("doc"), help="folder for datasheet.rst and the curves")
     parser.add_argument("--overdrive", type=Path, default=Path("build/overdrive/extracted.csv"),
                         help="record of make overdrive")
+    parser.add_argument("--overdrive-run", help="label of the make overdrive run, where it is not --run")
     parser.add_argument("--core-report", type=Path, default=Path("build/signoff/lna_core/report.json"),
                         help="report of signoff run signoff/lna_core.toml")
     arguments = parser.parse_args(argv)
@@ -1046,7 +1047,8 @@ def write(arguments):
 
     write_datasheet(out, {"sheet": sheet, "config": config, "run": arguments.run, "runs": runs, "readme": readme,
                           "summary": summary, "modes": modes, "model": model, "caption": caption, "inputs": inputs,
-                          "area_um2": area_um2, "overdrive": overdrive})
+                          "area_um2": area_um2, "overdrive": overdrive,
+                          "overdrive_run": arguments.overdrive_run or arguments.run})
 
 
 if __name__ == "__main__":

@@ -296,6 +296,9 @@ read 200 ns after, as before.
 vce_hg with the trapezoidal method in place of gear took 599 against 753 CPU seconds at tt and 2.75 V and moved
 the compression at -22 dBm from 0.097 to 0.107 dB, so it keeps gear.
 
+With these changes the clean-clone CI run of 50ebaad passed in 3841 s: 2382 s in the spec rows and 1285 s in the
+faults (README).
+
 The clock gate's own clock inverters
 ------------------------------------
 
@@ -352,6 +355,14 @@ bench at all five corners: the noise fit misses the transistors' NF by 0.52 to 0
 ff_hot, and the high-gain two-tone run fails at ss_cold and ss_hot. Row iip3_hg therefore fails at every
 corner, but by a bench that declines to give a figure, not by a figure 1 dB past its limit. No slip tried
 moves a model figure past its limit by 1 dB at three corners.
+
+The first whole CI run to reach the faults (clean clone of 7094bc6) showed that this entry could not catch
+anything: a planted fault's run leaves out stretch rows, and iip3_hg is one, so the run judged nothing; and a
+bench that stops is a failed run, not a failed row. The entry now names the binding row p1db_hg. On the
+extracted core with Rb at 3 kohm (``signoff sim signoff/lna.toml model`` on a patched copy of 7094bc6's tree)
+the fault gives p1db_hg -21.1 dBm at tt and -14.1 dBm at ff_hot, inside the -22 dBm limit, with IIP3 -11.6 and
+-4.5 dBm; the high-gain small-tone transient loses its first step at ss_cold and ss_hot, and at ff_cold the
+model does not compress within its sweep. It is listed as a miss in signoff/pending beside the tank-coil fault.
 
 Overdrive against the limits of the bulk
 ----------------------------------------

@@ -225,8 +225,8 @@ tree, extracted unless marked schematic.
      - serious
      - The bias enable reaches the VDD domain through a shifter (lna_bias) whose three-NMOS stack is gated by
        VDD_LV itself, PD's complement and CORE_ON, with a long hv PMOS load, so its output defaults to off.
-       With VDD_LV removed and VDD up, power_down reads 0.063 uA in all at tt and 0.047 uA at ff_hot (``signoff
-       sim`` on the tree of 391a03d). The
+       With VDD_LV removed and VDD up, power_down reads 0.057 uA in all at tt and 0.042 to 0.059 uA over the
+       corners, and with VDD up before VDD_LV ever rose 0.016 to 0.029 uA (CI run of 7094bc6). The
        enable trips at VDD_LV = 0.872 V at tt and S_ref's control at 0.818 V, spread in the table below.
      - power_down (lv_removed and vdd_first windows, row pd_current); enable_trip
    * - 21
@@ -235,8 +235,9 @@ tree, extracted unless marked schematic.
      - An hv header (xhdr) on the Vcas mirror, opened by the bias enable, with a pull-down on pref; xqc's
        collector under an hv cascode whose gate sits on a divider of the headered supply (doc/design_notes.rst),
        which also holds it while it starves at the start and under a large tone. The largest npn VCE through
-       both ramps and power-down states is 1.09 V at tt (CI run of aa3a285) and 1.37 V at ff_hot (``signoff
-       sim`` on the tree of 391a03d), and under +5 dBm it is in the README's overdrive table.
+       both ramps, off with reset held and both power-down states is 0.48 V at tt and 0.51 V at ff_hot (CI run
+       of 7094bc6; earlier runs that also started high gain in this bench read 1.09 V at tt, aa3a285), and under
+       +5 dBm it is in the README's overdrive table.
      - power_down (row ramp_vce), ``make overdrive``
    * - 22
      - High gain, +5 dBm at 5.5 GHz: M2's VDS 3.33 V (tt) and 3.78 V (ff_cold), Q1's reverse VBE 1.34 and
@@ -247,7 +248,7 @@ tree, extracted unless marked schematic.
        VBE. Under +5 dBm, ``make overdrive`` (every mode at every corner, extracted, the README's ratings)
        reads Q1's reverse VBE at 0.85 V at tt and 0.87 V at most (ss_hot, high gain), the largest npn VCE
        at 1.17 V at tt and 1.25 V at most (ff_cold, high gain). The tank against M3's bulk (4.38 V at tt,
-       4.97 V at ff_cold) and the RF switches' gates against their bulk (1.92 V at tt, 2.24 V at ff_cold)
+       4.96 V at ff_cold) and the RF switches' gates against their bulk (1.92 V at tt, 2.24 V at ff_cold)
        stay over the limits in high gain, and the switches also in low gain (1.69 V at tt, 1.81 V at
        ff_cold), listed in signoff/pending with three attempts in doc/design_notes.rst. M3 and the clamps cost
        0.16 dB of NF at 5.5 GHz and tt on the schematic and 0.12 dB extracted (doc/noise.rst); the row nf_hg
@@ -258,7 +259,8 @@ tree, extracted unless marked schematic.
      - serious
      - PD stops CLK at the IP's input with an AND ahead of the latch-based gate (rtl/lna_ctrl.sv), and holds
        every flop in reset. The logic runs at transistor level on the kit's standard-cell SPICE in power_down:
-       0.06 uA in all at tt and 0.81 uA at ff_hot in the first CI run of the change (391a03d), against 1 uA.
+       with PD high, 0.023 uA in all at tt and 0.81 uA at ff_hot, 0.77 uA of it the standard cells' leakage
+       (CI run of 7094bc6), against 1 uA. With the clock gate dropped the same state draws 12 to 14 uA.
      - power_down (row pd_current); fault_clock_gate_dropped
    * - 25
      - IREF while S_ref is open: an ideal source forces its current into the IP.
@@ -280,9 +282,12 @@ tree, extracted unless marked schematic.
    * - 34
      - The circuit fault on the model was caught at tt by 0.05 dB and at two of five corners.
      - minor
-     - M3's gate on the high-gain enable (tests/faults/cascode_gate_on_enable.patch) fails row iip3_hg at
-       every corner, by stopping the model bench, not by a figure 1 dB past the limit; no slip tried did
-       better (doc/design_notes.rst). The earlier fault is kept and listed as a miss.
+     - Not fixed. M3's gate on the high-gain enable (tests/faults/cascode_gate_on_enable.patch, row
+       p1db_hg) gives -21.1 dBm at tt and -14.1 dBm at ff_hot on the extracted core, inside the -22 dBm
+       limit, and stops the model bench at the other three corners, which a planted fault's run does not
+       count as a catch; its IIP3 of -11.6 dBm at tt misses only the stretch row. No slip tried moves a
+       binding model row past its limit (doc/design_notes.rst). Both this fault and the earlier one are
+       listed as misses in signoff/pending.
      - faults of ``signoff run signoff/lna.toml``
    * - 23, 26 to 29, 32, 33
      - The calibration's ladder, dwell, CI time, tap spacing, STEP after reset, detector levels and CAL in off
