@@ -221,7 +221,7 @@ matplotlib, pytest) are installed from PyPI into `.venv` by the Makefile.
 | `make flow` | lna_ctrl through the kit's stock OpenROAD flow in build/flow (about 3 minutes) |
 | `make sweeps` | the model bench at the five corners, then model compression and IIP3 at 5.15, 5.5 and 5.85 GHz and transistor P1dB at tt (not in CI) |
 | `make crossed` | the short benches at the crossed corners of doc/corners.rst (not in CI) |
-| `make datasheet` | doc/datasheet.rst and its curves from a whole `signoff run` and `make sweeps` |
+| `make datasheet` | doc/datasheet.rst and its curves from a whole `signoff run`, `make sweeps` and `make overdrive` (OVERDRIVE_RUN names the overdrive run where it is not RUN's) |
 
 `signoff` is the project's sign-off tool. It runs the benches of `signoff/lna.toml` at the five corners and
 with mismatch, and holds each figure to the locked limits in `signoff/lna.limits.toml` and to the project's
