@@ -23,7 +23,7 @@ MODES = {
     "supplies_off": (0, 0, 0, 0),
 }
 
-# modes that bind a row at a corner, from make overdrive's table (doc/design_review.rst); the CI rows run
+# modes that bind a row at a corner, from make overdrive's table (README, absolute maximum ratings); the CI rows run
 # these alone, since a mode on the extracted core costs about 11 CPU minutes
 BINDING = {"ff_cold": ["high_gain", "low_gain"], "ss_hot": ["high_gain"]}
 

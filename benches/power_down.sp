@@ -29,7 +29,7 @@ xreference iref supply 0 reference_source
 vsupply supply 0 pwl(0 0 50n 0 250n {vdd})
 vlow vdd_lv 0 pwl(0 0 450n 0 650n {vdd_lv} 1100n {vdd_lv} 1300n 0)
 
-* controller pins through 100 ohm, each falling with vdd_lv; high gain is requested from the start
+* controller pins through 100 ohm, each falling with vdd_lv; en and gain_sel request high gain as vdd_lv rises
 * reset is held through the ramp up; pd rises at 825 ns and reset is released at 850 ns, under pd, which
 * wins, so that the power-down state is held against a released reset
 * clk runs five periods in each power-down state, pd high with both supplies up and then vdd_lv removed,

@@ -53,7 +53,7 @@ CHARACTERISTICS = [
     ("S21 of the model against transistors", "5.5 GHz, both ranges", "model_s21", 2),
     ("IIP3", "high gain, 5.5 GHz", "iip3_hg", 1),
     ("Power-down current", "PD high, or VDD up and VDD_LV absent; CLK running; VDD, VDD_LV and IREF", "pd_current", 2),
-    ("Gain at READY against settled", "high gain, 5.5 GHz, after PD falls", "wake_gain", 3),
+    ("Gain at READY against settled", "high gain, 5.5 GHz, after PD falls", "wake_gain", 5),
     ("PD falling to READY", "high gain, CLK at 40 MHz", "wake_time", 0),
     ("sg13_lv, any two terminals", "supply ramps in both orders and both power-down states", "ramp_lv_voltage", 2),
     ("sg13_hv, any two terminals", "same", "ramp_hv_voltage", 2),

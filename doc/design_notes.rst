@@ -270,6 +270,12 @@ The deck keeps 1e-4 with 2 ns steps, and power_down.py runs it again with the ne
 when all four have, and it says on stderr when a deck needed another setting. With CLK stopped at the AND
 the current it reads is leakage, a DC figure.
 
+The first ``make overdrive`` on the final core lost two corners: KLU reported "timestep too small" at the
+operating point of the power-down mode at ss_hot and of low gain at ff_hot, and the bench failed the whole
+corner. overdrive.py now runs such a mode again with the sparse solver (``rshunt=1e10 gmin=1e-9``, then
+``rshunt=1e12`` alone), through the same helper as power_down; the rerun found every mode at both corners,
+off and power-down at ff_hot also needing the sparse solver, and the binding modes that CI runs need none.
+
 CI past its two hours
 ---------------------
 

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -164,6 +166,9 @@ def test_run_with_settings_falls_back(tmp_path, monkeypatch, capsys):
                     ".options method=gear sparse"]
     assert deck.read_text().splitlines()[3] == "tran 100p 1460n 0 1n"
     assert "bench ran with setting 3" in capsys.readouterr().err
-    monkeypatch.setattr(power_down, "run_ngspice", lambda deck, outputs: (_ for _ in ()).throw(MeasurementError("x")))
-    with pytest.raises(MeasurementError, match="x | x"):
+    def always_fails(deck, outputs):
+        raise MeasurementError(f"failed {len(seen)}")
+
+    monkeypatch.setattr(power_down, "run_ngspice", always_fails)
+    with pytest.raises(MeasurementError, match=re.escape("failed 3 | failed 3 | failed 3")):
         power_down.run_with_settings(make_deck, ["deck.raw"], settings, "bench")
