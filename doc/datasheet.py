@@ -844,8 +844,9 @@ low.
         ["READY falls after a write to EN or GAIN_SEL", "at most 5 (4 when both pins meet setup at the first edge)",
          "at most 125 ns"],
         ["READY rises after the new CORE_ON and BYP_ON", "8", "200 ns"],
-        ["READY rises after PD falls, high or low gain selected", "16th edge", "375 to 400 ns"],
-        ["READY rises after PD falls, off selected", "14th edge", "325 to 350 ns"],
+        ["READY rises after PD falls, high or low gain selected",
+         "16th edge, or the 17th when PD falls just before an edge", "375 to 400 ns"],
+        ["READY rises after PD falls, off selected", "14th edge, or the 15th", "325 to 350 ns"],
         ["READY rises after RST_N is released with PD low, high or low gain selected", "13th edge",
          "300 to 325 ns"],
     ])}

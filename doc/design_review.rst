@@ -289,6 +289,11 @@ tree, extracted unless marked schematic.
        binding model row past its limit (doc/design_notes.rst). Both this fault and the earlier one are
        listed as misses in signoff/pending.
      - faults of ``signoff run signoff/lna.toml``
+   * - 35
+     - PD falling just before a rising CLK edge: READY rises one edge late on transistors.
+     - minor
+     - None: the clock gate holds that edge back to keep pulses whole; README and datasheet give both counts.
+     - README, datasheet; no bench
    * - 23, 26 to 29, 32, 33
      - The calibration's ladder, dwell, CI time, tap spacing, STEP after reset, detector levels and CAL in off
        or power-down.

@@ -56,7 +56,7 @@ runs.
 | Modes under lna_ctrl (high gain, low gain, off) | 3 of 3 | 3 at every corner | met |
 | Power-down current, VDD, VDD_LV and IREF, CLK running, PD high or VDD_LV absent | at most 1 uA | 0.057 uA, 0.81 uA (ff_hot) | met |
 | Gain at READY after PD falls, against settled | within 0.2 dB | 0.00003 dB, 0.00024 dB (ff_hot) | met |
-| PD falling to READY, high gain | at most 500 ns | 392.7 ns at every corner; 375 to 400 ns by the logic bench at any phase of CLK | met |
+| PD falling to READY, high gain | at most 500 ns | 392.7 ns at every corner; 375 to 400 ns by the logic bench in the RTL at any phase of CLK; on transistors READY comes one edge later when PD falls just before a rising edge | met |
 | Supply ramps and power-down: sg13_lv, any two terminals (project) | at most 1.5 V | 1.22 V, 1.35 V (ff_hot) | met |
 | Same: sg13_hv (project) | at most 3.63 V | 2.53 V, 2.78 V (ff_cold) | met |
 | Same: npn13G2 VCE (project) | at most 1.5 V | 0.48 V, 0.51 V (ff_hot) | met |
@@ -189,7 +189,8 @@ PD acts at once: it opens every series switch, turns the bias and its enables of
 the IP's input and holds every flop in reset. When PD falls, S_ref closes at once, so IREF lands in the
 off-mode shunt; the controller waits 4 clocks for the bias to settle from 0 V, then accepts the pins as after
 reset. READY rises on the 16th rising CLK edge after PD falls when the pins ask for high or low gain (the 14th
-in off), 375 to 400 ns at 40 MHz whatever the corner; after a release of RST_N with PD low it rises on the 13th
+in off), or one edge later when PD falls just before a rising edge, because the clock gate holds that edge
+back; 375 to 400 ns at 40 MHz whatever the corner; after a release of RST_N with PD low it rises on the 13th
 (10th in off). Whichever of PD and RST_N is released last sets the count.
 
 The coils Lb (1.6 nH), Le (0.16 nH) and Lt (2.1 nH) lie outside lna_core and join it at the ports base_in,
