@@ -107,8 +107,8 @@ def draw(layout):
     box(cell, "Metal1", qc_x - 2.85, y - 2.91, qc_x - 0.35, y - 1.02)
     via(cell, "Metal1", "Metal3", qc_x - 2.5, y - 2.6, 2, 2)
 
-    # stack diode
-    box(cell, "Metal1", qd_x + 0.55, y - 1.26, qd_x + 0.925, y + 1.25)
+    # stack diode: base to collector strap, 0.25 um from the 0.7 um emitter metal (M1.e asks 0.22 um)
+    box(cell, "Metal1", qd_x + 0.6, y - 1.26, qd_x + 0.925, y + 1.25)
     box(cell, "Metal2", qd_x + 0.65, y - 0.785, dummies[1] - 0.55, y + 0.77)
 
     # bias leads
