@@ -407,3 +407,14 @@ the single diode then takes the whole reverse swing past its own VCE limit. A sw
 0.5 V either side of 0 V with 1.2 to 1.32 V of drive puts more than 1.5 V across some pair of its terminals
 whether its gate follows the tone or not, so the lv rows would need hv switches or a smaller swing at the
 pins, which the specification's architecture does not give.
+
+Metal1 space beside the stack diode's emitter
+---------------------------------------------
+
+The Metal1 strap that ties the stack diode's base to its collector (layout/amp.py) was first drawn 0.20 um
+from the 0.70 um emitter metal of the npn13G2 cell, over a parallel run of 1.555 um, where rule M1.e asks
+0.22 um beside a line wider than 0.3 um. The kit's KLayout deck did not report it: its M1.e, like M1.f,
+Mn.e, Mn.f and TM2.bR, is a two-layer separation of a metal against that metal's own wide part, and the
+metal edge that lies on the wide part's edge shields the pair. The strap now sits 0.25 um from the emitter
+metal. On the drawn core the CI run of 81bac18 gives DRC and LVS passing and s21_hg_drawn 13.23 dB at worst
+(extracted), as before.
